@@ -1,0 +1,70 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, benches and checks of the athwart macro
+# ----------------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PYTHON     ?= python3
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD      := build
+CELLS      := master_switch slave_pair cdac comparator
+NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
+RTL        := rtl/athwart_seq_cosim.v rtl/athwart_seq.sv rtl/athwart_sar.sv
+COSIM      := $(BUILD)/cosim/athwart_seq_cosim.so
+
+.PHONY: all netlists cosim test check demo clean
+
+all: netlists cosim
+
+# ----------------------------------------------------------------------------
+# Leaf cell netlists from the xschem schematics
+# ----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem exits non-zero on an unconnected pin, so any status stops the build
+$(BUILD)/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set top_is_subckt 1' --tcl 'set undo_type memory' \
+	    --rcfile $(XSCHEMRC) -o $(@D) $<
+	@test -s $@
+
+# ----------------------------------------------------------------------------
+# Sequencer for d_cosim, compiled by Verilator
+# ----------------------------------------------------------------------------
+
+cosim: $(COSIM)
+
+# vlnggen names the library after its first .v source, hence the wrapper first
+$(COSIM): $(RTL)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice -b -q vlnggen $(abspath $(RTL)) > vlnggen.log 2>&1 \
+	    || { tail -20 vlnggen.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/vlnggen.log; exit 1; }
+	@# the d_cosim node lists in benches/harness.spice follow this order
+	@grep VL_DATA $(@D)/athwart_seq_cosim_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ' \
+	    | grep -qx 'word drive ' || { echo "unexpected d_cosim output order"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Own tests, sign-off and demo
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# signoff prints the verdict last; OPEN exits 0 with every failure pending
+check: all test
+	signoff run signoff/athwart.toml
+	@echo
+	@echo "Pending (signoff/pending):"
+	@grep -Ev '^\s*(#|$$)' signoff/pending
+
+DEMO_RUN := $(BUILD)/signoff/athwart.sim.adc_sine/spec/adc_sine/typ
+
+demo: all
+	signoff sim signoff/athwart.toml adc_sine --corner typ
+	$(PYTHON) scripts/plot_spectrum.py $(DEMO_RUN)/codes.txt $(BUILD)/demo/spectrum_typ.png
+	@echo "spectrum: $(BUILD)/demo/spectrum_typ.png"
+
+clean:
+	rm -rf $(BUILD)

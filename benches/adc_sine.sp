@@ -1,0 +1,48 @@
+athwart adc_sine: whole converter, 64-sample coherent sine
+* ----------------------------------------------------------------------------
+* adc_sine.sp  whole converter on a coherent sine
+* ----------------------------------------------------------------------------
+
+.include spice/sampler.spice
+.include spice/athwart_core.spice
+.include benches/harness.spice
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+
+* 31 cycles in 64 samples at 80 MS/s, 1.8 Vpp differential, 50 ohm per side
+.param fin   = 38.75meg
+.param ampl  = 0.45
+vinp  inp_src  0  sin(0.6 {ampl}  {fin} 0 0 10)
+vinn  inn_src  0  sin(0.6 {-ampl} {fin} 0 0 10)
+rinp  inp_src  inp  50
+rinn  inn_src  inn  50
+
+vrst  rst_src  0  pwl(0 0 3n 0 3.05n {vddd})
+vpd   pd_src   0  0
+
+.options method=gear reltol=1e-3
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+* 4 settling words and 64 recorded ones, the first valid one near 91 ns
+.control
+set wr_singlescale
+set wr_vecnames
+save v(valid) v(chan) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdda) v(vrefp) v(vrefn) i(vvdda) i(vrefp) i(vrefn)
+tran 100p 935n
+
+* power into the macro over the 64 recorded samples (800 ns)
+let p_supply = -v(vdda)*i(vvdda) - v(vrefp)*i(vrefp) - v(vrefn)*i(vrefn)
+meas tran p_avg avg p_supply from=125n to=925n
+let power_mw = p_avg*1000
+echo "power_mw = $&power_mw"
+
+wrdata words.dat v(valid) v(chan) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+rusage totcputime
+.endc
+
+.end
