@@ -25,7 +25,7 @@ netlists: $(NETLISTS)
 # xschem exits non-zero on an unconnected pin, so any status stops the build
 $(BUILD)/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set top_is_subckt 1' --tcl 'set undo_type memory' \
+	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
 

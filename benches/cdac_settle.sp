@@ -19,8 +19,8 @@ Vcommon  common    0  0.3
 * Code sequence
 * ============================================================================
 
-* mid code, MSB out and bit 6 in, back, MSB out and all lower bits in, back,
-* every bit low, back to mid code; one step every 2.5 ns
+* One step every 2.5 ns from mid code: MSB out with bit 6 in, back, MSB out
+* with every lower bit in, back, all bits low, and back to mid code.
 Vcode7  code7_in  0  PWL(0 {vddd} 3.0n {vddd} 3.05n 0 5.5n 0 5.55n {vddd} 8.0n {vddd} 8.05n 0 10.5n 0 10.55n {vddd} 13.0n {vddd} 13.05n 0 15.5n 0 15.55n {vddd})
 Vcode6  code6_in  0  PWL(0 0 3.0n 0 3.05n {vddd} 5.5n {vddd} 5.55n 0 8.0n 0 8.05n {vddd} 10.5n {vddd} 10.55n 0)
 Vcode5  code5_in  0  PWL(0 0 8.0n 0 8.05n {vddd} 10.5n {vddd} 10.55n 0)
@@ -47,9 +47,10 @@ Xbs  share  share_in  vddd 0 sg13g2_buf_2
 * Device under test
 * ============================================================================
 
+Xdac  top_p top_n code7 code6 code5 code4 code3 code2 code1 code0 reset vrefp vrefn vdda 0 cdac
+
 * the top plates start at the conversion common mode through two bench
 * switches that open before the first step
-Xdac  top_p top_n code7 code6 code5 code4 code3 code2 code1 code0 reset vrefp vrefn vdda 0 cdac
 Xsp   top_p share common 0 sg13_lv_nmos w=2u l=0.13u
 Xsn   top_n share common 0 sg13_lv_nmos w=2u l=0.13u
 
@@ -74,9 +75,13 @@ foreach step 1 2 3 4 5 6
   let p_final = 99
   let n_final = 99
   meas tran t_code when v(code7)=$&threshold cross=$step
+
+  * the start values are taken ahead of the edge, because the driver gates
+  * kick the bottom plates while the code input is still switching
+  let t_start = t_code - 0.3e-9
   let t_end = t_code + 2.3e-9
-  meas tran p_start find v(top_p) at=$&t_code
-  meas tran n_start find v(top_n) at=$&t_code
+  meas tran p_start find v(top_p) at=$&t_start
+  meas tran n_start find v(top_n) at=$&t_start
   meas tran p_final find v(top_p) at=$&t_end
   meas tran n_final find v(top_n) at=$&t_end
   if $step eq 1

@@ -23,9 +23,9 @@ Vstartn  start_n   0  0.299
 * Twelve decisions on the rising clk edges at 5.0 to 17.5 ns and 22.5 to
 * 35.0 ns. cmpen is low over the edge at 20 ns, which must not fire. The top
 * plates start 2 mV apart and then float, and code 128 + k moves them by k LSB
-* (about 3.7 mV with the comparator's input load), which gives these inputs:
+* (about 3.6 mV with the comparator's input load), which gives these inputs:
 *   k           0     1     1    0    0    65    0     1   -8     1     1   -64
-*   input mV   +2  -1.7  -1.7   +2   +2  -240   +2  -1.7  +32  -1.7  -1.7  +240
+*   input mV   +2  -1.6  -1.6   +2   +2  -235   +2  -1.6  +31  -1.6  -1.6  +235
 Vclk    clk_in    0  PULSE(0 {vddd} 5n 20p 20p 1.23n 2.5n)
 Vcmpen  cmpen_in  0  PWL(0 0 3.75n 0 3.8n {vddd} 19.375n {vddd} 19.425n 0 21.875n 0 21.925n {vddd} 36.875n {vddd} 36.925n 0)
 Vshare  share_in  0  PWL(0 {vddd} 2n {vddd} 2.05n 0)
