@@ -1,0 +1,149 @@
+==========================
+athwart: design review
+==========================
+
+1. Scope
+========
+
+The plan of the macro (blocks, ports, timing and budgets) was reviewed
+before design work by reviewers who had no part in it and were given only
+the requirements and the plan. Each finding below is a concrete failing case
+worked through the plan. Section 3 holds the cases of a second reading of the
+plan against the specification. The figure in the last column names the run
+that gave it; the runs are ``signoff sim signoff/athwart.toml BENCH --corner
+CORNER`` unless stated otherwise.
+
+2. Findings of the plan review
+==============================
+
+The findings are listed in the table below with their fix and the test or
+run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - 1
+     - Channel A's codes returned to mid code at t0, inside channel B's
+       bit-4 decision, and kicked the shared 10 ohm references by 1 to 6 LSB
+       at B's top plates.
+     - major
+     - Codes return to mid code at t9.5 with the latch of bit 0. The reset at
+       t0 only grounds the top plates.
+     - adc_sine at typ: SNDR 50.3 dB with this timing (sndr_typ).
+   * - 2
+     - The shared boost node reaches about 2.3 V at the fast corner while
+       the idle slave's gate sits at vss, so a single selector PMOS sees
+       2.3 V.
+     - major
+     - Two stacked selector PMOS per slave gate, the midpoint clamped to
+       vdda while that slave is idle.
+     - sampler prints stress_v at every corner; the own row sampler_stress
+       holds it to 1.32 V. FIGURE_STRESS
+   * - 3
+     - ngspice defaults d_cosim and bridge delays to 1 ns and dac_bridge's
+       high level to 1.0 V; with a logic-made comparator clock the decision
+       would be captured 0.1 ns after the comparator fires.
+     - major
+     - Every XSPICE delay and level is set in benches/harness.spice; the
+       comparator gates clk with cmpen inside the cell.
+     - adc_sine converts at typ (50.3 dB); the harness sets rise, fall and
+       output delays, out_high = vddd and thresholds at vddd/2.
+   * - 4
+     - A PMOS-input StrongARM resets its outputs low, so a NAND latch on
+       them is forced every reset half and holds nothing.
+     - minor
+     - An inverter on each StrongARM output ahead of a NAND SR latch.
+     - comparator bench at all four corners: held_errors 0,
+       wrong_decisions 0, decision 0.31 ns (fast) to 0.96 ns (cold).
+   * - 5
+     - sndr_corners had two samples and no corners, so 40 dB would only be
+       measured at typ.
+     - blocking
+     - The locked row lists typ, slow, cold and fast with two seeds each.
+     - sndr_corners items at every corner in each CI run of signoff.
+   * - 6
+     - The CPU budget left out the model, logic, build, drawn block and
+       faults, and a fault had no binding row to fail.
+     - major
+     - Every run is counted; faults aim at pd_current, model_agreement,
+       LVS of the drawn block and seq_bench.
+     - The CPU time of every bench run is in the README. The pd_current
+       fault is in place; the others wait for their parts (pending).
+   * - 7
+     - At default tolerances ngspice leaves about 2 mV per step at the top
+       plates, more than the image and THD limits, and the two channels take
+       different steps.
+     - major
+     - The sampler deck sets reltol 1e-4 and takes its phases from bench
+       sources through kit buffers.
+     - FIGURE_TOL
+   * - 8
+     - pd_ana did not reach the CDAC and the frame kept running in
+       power-down, about 26 uA from vrefp into vrefn.
+     - major
+     - From the first synchronised power-down tick the sequencer holds both
+       resets high, every slave, share and cmpen low and both codes at mid
+       code.
+     - adc_pd at fast: 0.95 uA (pd_current, limit 5 uA).
+   * - 9
+     - Counting the fourth sample in output words lets any wake latency
+       pass.
+     - minor
+     - Samples count by clks falling edges after the pd release.
+     - adc_wake at every corner. FIGURE_WAKE
+
+3. Cases of the second reading
+==============================
+
+Each case of the second reading is listed in the table below with what was
+run for it and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 24 28
+
+   * - No.
+     - Case
+     - State
+     - Fix or reason
+     - Test or run
+   * - 1
+     - The sampler bench loads the schematic sampling network, so THD and
+       image can pass on it while drawn routing loads hold_a and hold_b
+       unequally (1.5% gives an image near -49 dBc).
+     - held, open
+     - The sampler rows are met only on the schematic. Both rows must be
+       rerun on the extracted sampling network in the kind analog
+       configuration, which fails when the extraction is absent. Until then
+       the drawn network stands on the pending list.
+     - sampler at every corner (schematic figures); pending key
+       sampler_extracted.
+   * - 2
+     - Nothing constrains the half-tick loop from the comparator through the
+       sequencer to the CDAC. Settling needs 0.9 ns of the 1.25 ns after the
+       falling clk edge, so clk pin to DAC code must stay within 0.35 ns at
+       the slow corner, tree, flip-flop and buffer included.
+     - held, open
+     - The co-simulation gives the sequencer 0.30 ns of output delay at
+       1.08 V (slow, cold) and 0.25 ns elsewhere, and a kit buffer follows,
+       so the converter is simulated at the edge of the budget. The flow,
+       with cmp arrival and the 0.35 ns clk-to-DAC bound at the slow corner,
+       is not built yet.
+     - cdac_settle: 0.74 ns at slow, 0.76 ns at cold; adc_sine at slow and
+       cold; pending key seq_flow_loop.
+   * - 3
+     - valid is undefined around power-down, so the user can take words of
+       instants before the release, or the word of an aborted conversion.
+     - fixed
+     - valid is held low from the first synchronised power-down tick until
+       the word of the fourth sampling instant after the release, and a
+       conversion cut by power-down never strobes.
+     - adc_wake prints first_valid_instant, held to exactly 4 by the own row
+       wake_first_valid. FIGURE_VALID The check at every tick of the frame
+       belongs to seq_bench (pending).
