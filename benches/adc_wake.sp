@@ -11,9 +11,9 @@ athwart adc_wake: fourth sample after power-down release
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* DC input near full scale (0.9 V differential)
-vinp  inp_src  0  1.05
-vinn  inn_src  0  0.15
+* DC input near full scale (0.85 V differential, code near 240)
+vinp  inp_src  0  1.025
+vinn  inn_src  0  0.175
 rinp  inp_src  inp  50
 rinn  inn_src  inn  50
 

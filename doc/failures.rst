@@ -28,3 +28,118 @@ Fix
 Run
    ``signoff sim signoff/athwart.toml adc_sine --corner typ`` before and
    after the fix, and a stub deck that printed the edges of every phase.
+
+2. CDAC settling of 2.1 ns at the slow corner
+=============================================
+
+Symptom
+   A code step settled to 0.25 LSB only 2.1 ns after the code input
+   switched, against 0.9 ns.
+
+Cause
+   The NMOS drivers (0.03 um per unit) had only vddd less vrefn of gate
+   drive, with body effect, and coupled bottom plates overshot to about
+   1.0 V.
+
+Fix
+   Drivers of 0.16 um (NMOS) and 0.14 um (PMOS) per unit: 0.74 ns.
+
+Run
+   ``signoff sim signoff/athwart.toml cdac_settle --corner slow`` (settle_ns).
+
+3. StrongARM decision of 0.97 ns at the cold corner
+===================================================
+
+Symptom
+   With the NOR latch on the StrongARM outputs the decision took 0.91 to
+   0.97 ns at the cold corner, against a 0.8 ns target and capture at
+   1.25 ns, and one +2 mV decision at the fast corner came out low.
+
+Cause
+   At 1.08 V on the ss corner the supply is about two thresholds, so the
+   cross-coupled pair regenerates slowly. The NOR inputs sat on the
+   regenerating nodes and loaded them according to the held state.
+
+Fix
+   An inverter on each StrongARM output ahead of a NAND SR latch keeps the
+   latch off the regenerating nodes. The decision takes 0.31 ns (fast) to
+   0.96 ns (cold), inside the 1.25 ns capture. A double-tail comparator
+   reached 0.73 ns but was not kept, because the block is specified as a
+   StrongARM. The 0.8 ns target is missed at the cold corner, which leaves
+   0.29 ns of margin to the capture edge.
+
+Run
+   ``signoff sim signoff/athwart.toml comparator --corner cold`` and
+   ``--corner fast`` (decision_ns, wrong_decisions).
+
+4. Share switch unable to finish sharing at the slow corner
+===========================================================
+
+Symptom
+   THD of -30.6 dBc at the slow corner; the p-side top plate stopped near
+   0.44 V.
+
+Cause
+   With 4 um devices at 1.08 V and 105 C, both devices of the transmission
+   gate sit at threshold near 0.5 V.
+
+Fix
+   32 um NMOS and 32 um PMOS with stronger phase drivers: -64.9 dBc.
+
+Run
+   ``signoff sim signoff/athwart.toml sampler --corner slow`` (thd_db).
+
+5. Operating point failure of the sampler at the cold corner
+============================================================
+
+Symptom
+   "Transient op failed, timestep too small" in the sampler bench.
+
+Cause
+   The boost, hold and selector nodes have no DC path.
+
+Fix
+   ``rshunt=1e12`` in the sampler deck.
+
+Run
+   ``signoff sim signoff/athwart.toml sampler --corner cold``.
+
+6. Device stress of the bootstraps above 1.32 V (open)
+======================================================
+
+Symptom
+   stress_v of 1.37 V (slow) to 1.48 V (fast), all drain-source peaks.
+
+Cause
+   The gate-relief NMOS, whose gate sits at vdda, conducts only once its
+   source is below vdda less a threshold while the boosted gate starts at up
+   to vin plus the boost, and the smallest delay inverters are kicked above
+   vdda by the NAND they drive. A bottom-plate reset released as the boost
+   capacitor started charging the gate took the bottom plate to -0.30 V
+   (1.59 V on one device) until the reset was retimed by two delayed copies.
+
+Fix
+   Open. The row sampler_stress is on the pending list with its figure.
+
+Run
+   ``signoff sim signoff/athwart.toml sampler --corner fast`` (stress_v).
+
+7. Whole-converter run time
+===========================
+
+Symptom
+   One adc_sine run took 25 CPU-minutes against a budget of 8.
+
+Cause
+   About 400 PSP transistors are evaluated at 15 ps average steps; the
+   matrix load (device evaluation) takes 90% of the time, so neither the
+   solver nor a larger maximum step helps. The trapezoidal method was 13%
+   faster over the first 100 ns.
+
+Fix
+   None yet. The time is recorded in the README, and the CI time follows
+   from it.
+
+Run
+   ``signoff sim signoff/athwart.toml adc_sine --corner typ --samples 0``
+   and the same deck cut to 100 ns with ``rusage all``.
