@@ -44,7 +44,7 @@ run that covers each.
      - Two stacked selector PMOS per slave gate, the midpoint clamped to
        vdda while that slave is idle.
      - sampler prints stress_v at every corner; the own row sampler_stress
-       holds it to 1.32 V. FIGURE_STRESS
+       holds it to 1.32 V. Open: 1.37 V (slow) to 1.48 V (fast), drain-source peaks; the row is on the pending list.
    * - 3
      - ngspice defaults d_cosim and bridge delays to 1 ns and dac_bridge's
        high level to 1.0 V; with a logic-made comparator clock the decision
@@ -82,7 +82,8 @@ run that covers each.
      - major
      - The sampler deck sets reltol 1e-4 and takes its phases from bench
        sources through kit buffers.
-     - FIGURE_TOL
+     - sampler at slow with reltol halved to 5e-5: THD moved 0.21 dB
+       (-64.89 to -65.10 dBc) and the image 0.46 dB (-87.46 to -87.00 dBc).
    * - 8
      - pd_ana did not reach the CDAC and the frame kept running in
        power-down, about 26 uA from vrefp into vrefn.
@@ -96,7 +97,8 @@ run that covers each.
        pass.
      - minor
      - Samples count by clks falling edges after the pd release.
-     - adc_wake at every corner. FIGURE_WAKE
+     - adc_wake at every corner in CI; at typ with a 0.9 V input the
+       fourth word after release equalled the reference (0 LSB).
 
 3. Cases of the second reading
 ==============================
@@ -145,5 +147,5 @@ run for it and its state.
        the word of the fourth sampling instant after the release, and a
        conversion cut by power-down never strobes.
      - adc_wake prints first_valid_instant, held to exactly 4 by the own row
-       wake_first_valid. FIGURE_VALID The check at every tick of the frame
+       wake_first_valid; 4 at typ. The check at every tick of the frame
        belongs to seq_bench (pending).

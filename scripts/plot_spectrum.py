@@ -45,7 +45,7 @@ def main(argv):
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     frequency = np.arange(power.size) * 80.0 / 64
-    axes.stem(frequency, dbfs, basefmt=" ")
+    axes.stem(frequency, dbfs, basefmt=" ", bottom=-90)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBc)")
     axes.set_ylim(-90, 5)
