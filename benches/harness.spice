@@ -5,10 +5,12 @@
 * The including deck drives inp, inn, rst_src and pd_src.
 
 .param tstart_clk = 1n
-* 0.512 V between the references gives 2.0 Vpp full scale with the
-* capacitances as drawn (0.484 V/V at the top plates, typ sampler run)
-.param vrefp_v    = 0.856
-.param vrefn_v    = 0.344
+
+* 0.545 V between the references gives 2.0 Vpp full scale. The whole
+* converter read 1.88 Vpp with 0.512 V at typ, 6% less than the estimate
+* from the sampler bench's gain alone (0.484 V/V at the top plates).
+.param vrefp_v    = 0.8725
+.param vrefn_v    = 0.3275
 
 * clk-pin-to-DAC budget of the sequencer: 0.25 ns, and at 1.08 V the whole
 * 0.35 ns less the output buffer, so the CDAC settles in what the flow leaves

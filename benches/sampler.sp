@@ -76,8 +76,9 @@ Xdac_b  top_b_p top_b_n msb_b lsb_b lsb_b lsb_b lsb_b lsb_b lsb_b lsb_b
 
 * reltol 1e-4 keeps the step error at the top plates well under the image.
 * The boost, hold and selector nodes have no DC path, and the operating point
-* does not converge at the cold corner without a 1 Tohm leak on every node.
-.options method=gear reltol=1e-4 rshunt=1e12
+* does not converge at the cold corner without a 1 Gohm leak on every node
+* (1 Tohm was not enough). It moves a held sample by about 20 uV a period.
+.options method=gear reltol=1e-4 rshunt=1e9
 
 .control
 set wr_singlescale

@@ -143,3 +143,47 @@ Fix
 Run
    ``signoff sim signoff/athwart.toml adc_sine --corner typ --samples 0``
    and the same deck cut to 100 ns with ``rusage all``.
+
+8. Full scale short of 2.0 Vpp and clipping at the fast corner
+==============================================================
+
+Symptom
+   In the first CI run of signoff the 1.8 Vpp sine spanned codes 5 to 250
+   at typ, and at the fast corner with mismatch seed 1 (channel offsets of
+   7.2 and 3.8 LSB) it clipped at 255 and the SNDR fell to 41.2 dB.
+
+Cause
+   The references (0.512 V apart) were set from the sampler bench's gain
+   alone. The whole converter reads 1.88 Vpp full scale with them, and the
+   untrimmed comparator offset of the mismatch seeds pushes the peak code
+   past full scale.
+
+Fix
+   0.545 V between the references (vrefp 0.8725 V, vrefn 0.3275 V) for
+   2.0 Vpp.
+
+Run
+   ``signoff run signoff/athwart.toml`` in CI, items sndr_corners at fast
+   and sndr_typ (codes.txt of each run).
+
+9. Sampler operating point failing at the cold corner in CI
+===========================================================
+
+Symptom
+   The first CI run of signoff stopped the sampler bench at the cold
+   corner with "Transient op failed, timestep too small" (trouble with node
+   vrefp), so sampling_thd had no figure there.
+
+Cause
+   The 1 Tohm leak on every node (failure 5) did not bring the operating
+   point of the undriven boost, hold and selector nodes to convergence at
+   0 C on the ss corner.
+
+Fix
+   A 1 Gohm leak (``rshunt=1e9``), which moves a held sample by about 20 uV
+   in a sampling period. An operating point alone converged with it and
+   failed with the old value at the same corner.
+
+Run
+   ``signoff run signoff/athwart.toml`` in CI (sampler at cold), then
+   ``signoff sim signoff/athwart.toml sampler --corner cold``.
