@@ -39,7 +39,7 @@ meas tran pd_low  min v(pd_ana) from=150n to=300n
 let current_ua = (abs(i_vdda) + abs(i_vrefp) + abs(i_vrefn))*1e6
 echo "current_ua = $&current_ua"
 echo "pd_ana_min_v = $&pd_low"
-rusage totcputime
+rusage time
 .endc
 
 .end

@@ -42,7 +42,7 @@ let power_mw = p_avg*1000
 echo "power_mw = $&power_mw"
 
 wrdata words.dat v(valid) v(chan) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-rusage totcputime
+rusage time
 .endc
 
 .end

@@ -39,13 +39,13 @@ set wr_vecnames
 save v(valid) v(chan) v(clks) v(pd_src) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 100p 400n
 wrdata wake_pd.dat v(valid) v(chan) v(clks) v(pd_src) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-rusage totcputime
+rusage time
 
 alterparam pd_level = 0
 reset
 tran 100p 400n
 wrdata wake_ref.dat v(valid) v(chan) v(clks) v(pd_src) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-rusage totcputime
+rusage time
 .endc
 
 .end

@@ -8,10 +8,10 @@ athwart: design review
 The plan of the macro (blocks, ports, timing and budgets) was reviewed
 before design work by reviewers who had no part in it and were given only
 the requirements and the plan. Each finding below is a concrete failing case
-worked through the plan. Section 3 holds the cases of a second reading of the
-plan against the specification. The figure in the last column names the run
-that gave it; the runs are ``signoff sim signoff/athwart.toml BENCH --corner
-CORNER`` unless stated otherwise.
+worked through the plan. Section 3 holds the cases of a second reading of the plan against the
+specification. Figures marked "in CI" come from the CI run of ``signoff run
+signoff/athwart.toml`` on 2026-12-19, and the others from ``signoff sim
+signoff/athwart.toml BENCH --corner CORNER``.
 
 2. Findings of the plan review
 ==============================
@@ -35,7 +35,8 @@ run that covers each.
      - major
      - Codes return to mid code at t9.5 with the latch of bit 0. The reset at
        t0 only grounds the top plates.
-     - adc_sine at typ: SNDR 50.3 dB with this timing (sndr_typ).
+     - adc_sine in CI: 49.8 dB at typ (sndr_typ) and 47.0 dB worst over
+       every corner and seed (sndr_corners) with this timing.
    * - 2
      - The shared boost node reaches about 2.3 V at the fast corner while
        the idle slave's gate sits at vss, so a single selector PMOS sees
@@ -52,8 +53,9 @@ run that covers each.
      - major
      - Every XSPICE delay and level is set in benches/harness.spice; the
        comparator gates clk with cmpen inside the cell.
-     - adc_sine converts at typ (50.3 dB); the harness sets rise, fall and
-       output delays, out_high = vddd and thresholds at vddd/2.
+     - adc_sine converts at every corner in CI (47.0 dB worst); the harness
+       sets rise, fall and output delays, out_high = vddd and thresholds at
+       vddd/2.
    * - 4
      - A PMOS-input StrongARM resets its outputs low, so a NAND latch on
        them is forced every reset half and holds nothing.
@@ -91,14 +93,15 @@ run that covers each.
      - From the first synchronised power-down tick the sequencer holds both
        resets high, every slave, share and cmpen low and both codes at mid
        code.
-     - adc_pd at fast: 0.95 uA (pd_current, limit 5 uA).
+     - adc_pd at fast in CI: 0.96 uA (pd_current, limit 5 uA). The planted
+       fault that leaves the master's clock ungated reads 39.9 uA.
    * - 9
      - Counting the fourth sample in output words lets any wake latency
        pass.
      - minor
      - Samples count by clks falling edges after the pd release.
-     - adc_wake at every corner in CI; at typ with a 0.9 V input the
-       fourth word after release equalled the reference (0 LSB).
+     - adc_wake in CI, 0.85 V input: 0 LSB at every corner (codes 236 to
+       239 in both runs).
 
 3. Cases of the second reading
 ==============================
@@ -137,8 +140,9 @@ run for it and its state.
        so the converter is simulated at the edge of the budget. The flow,
        with cmp arrival and the 0.35 ns clk-to-DAC bound at the slow corner,
        is not built yet.
-     - cdac_settle: 0.74 ns at slow, 0.76 ns at cold; adc_sine at slow and
-       cold; pending key seq_flow_loop.
+     - cdac_settle in CI: 0.74 ns at slow, 0.76 ns at cold (own row
+       cdac_settling, 0.9 ns); adc_sine at slow and cold 47.5 to 49.4 dB;
+       pending key seq_flow_loop.
    * - 3
      - valid is undefined around power-down, so the user can take words of
        instants before the release, or the word of an aborted conversion.
@@ -147,5 +151,5 @@ run for it and its state.
        the word of the fourth sampling instant after the release, and a
        conversion cut by power-down never strobes.
      - adc_wake prints first_valid_instant, held to exactly 4 by the own row
-       wake_first_valid; 4 at typ. The check at every tick of the frame
+       wake_first_valid; 4 at every corner in CI. The check at every tick of the frame
        belongs to seq_bench (pending).

@@ -30,11 +30,42 @@ Sections II and III).
 
 ## 1. Results
 
-The figures below come from the runs named in the last column, on
-transistors with the leaf cells as schematics (no layout yet). The CPU time is
-that of one ngspice thread for one run.
+The figures below come from the CI run of `signoff run signoff/athwart.toml`
+on 2026-12-19, on transistors, with the leaf cells simulated from their
+schematics (no layout yet, see `signoff/pending`). "Seeds" are signoff's two
+fixed mismatch samples of each corner. The time of a run is the wall time
+of one single-threaded ngspice run in that CI run, with eight runs sharing
+eight cores, so it stands for the CPU time of the run.
 
-RESULTS_TABLE
+| row | limit | result | corners | CPU per run |
+|---|---|---|---|---|
+| SNDR, 64-sample sine, offsets subtracted (sndr_typ) | at least 44 dB | 49.8 dB | typ | 28 min (adc_sine) |
+| SNDR at every corner, two seeds (sndr_corners) | at least 40 dB | 47.0 dB worst (fast, seed 2), 47.5 to 49.6 elsewhere | typ, slow, cold, fast | 28 min each |
+| channel offset before trim, A and B | reported | -0.03 and 0.00 LSB (up to 7.1 LSB on a seed) | typ | (adc_sine) |
+| analog power, vdda, vrefp and vrefn (analog_power) | at most 2 mW | 0.234 mW | typ | (adc_sine) |
+| fourth sample after power-down release (wake_error) | at most 1 LSB | 0 LSB (codes 236 to 239 at 0.85 V) | all four | 19 to 20 min (adc_wake, two runs) |
+| first valid word after release (wake_first_valid, own row) | 4th instant | 4th | all four | (adc_wake) |
+| power-down current of the analog blocks (pd_current) | at most 5 uA | 0.96 uA | fast | 4.5 min (adc_pd) |
+| sampling THD at the top plates (sampling_thd) | at most -52 dBc | -61.6 dBc worst (fast), -65.0 at slow | all four | 8.6 to 9.4 min (sampler) |
+| image spur, slave_a 50 ps late, 8 seeds (image_spur) | at most -50 dBc (stretch -58) | -69.1 dBc worst of 8 seeds | slow | (sampler) |
+| bootstrap device stress (sampler_stress, own row) | at most 1.32 V | 1.37 (slow) to 1.48 V (fast), not met | all four | (sampler) |
+| comparator decision at 2 mV (comparator_decision, own row) | at most 1.25 ns | 0.31 (fast) to 0.96 ns (cold) | all four | 1.1 min (comparator) |
+| decisions lost in reset or of wrong sign (own rows) | 0 | 0 and 0 | all four | (comparator) |
+| CDAC settling to 0.25 LSB (cdac_settling, own row) | at most 0.9 ns | 0.37 (fast) to 0.76 ns (cold) | all four | 0.3 min (cdac_settle) |
+| model against transistors (model_agreement) | within 1.5 dB | not built | typ | |
+| sequencer bench, reset test, route, setup, hold (seq_*) | 0 failures, 0 unknowns, 0 violations, slack 0 | not built | | |
+
+The sampling THD and image rows are specified on the extracted sampling
+network. Their figures here are from the schematic, and the rows stay open
+until the drawn network is simulated in its own configuration. The CI run
+took 62 minutes in all on 8 cores (55 for the benches, 5 for the
+planted fault), most of it in the nine adc_sine runs of 28 minutes each,
+against a 30-minute aim.
+
+The spectrum of the typical run (`doc/spectrum_typ.png`, written by
+`scripts/plot_spectrum.py` from that run's codes) is shown below.
+
+![spectrum of the 64-sample sine at typ](doc/spectrum_typ.png)
 
 Every row of the specification that is not met yet, and every part not
 built yet, is listed in `signoff/pending`, which `make check` prints last.
