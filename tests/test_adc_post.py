@@ -46,14 +46,6 @@ def test_record_refuses_repeated_channel():
         adc_sine_post.record_words(words(70, repeat_at=30))
 
 
-def test_sine_post_fails_without_data(tmp_path):
-    script = os.path.join(os.path.dirname(__file__), "..", "scripts", "adc_sine_post.py")
-    result = subprocess.run([sys.executable, script, str(tmp_path)],
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "sndr_db" not in result.stdout
-
-
 # ----------------------------------------------------------------------------
 # adc_wake_post
 # ----------------------------------------------------------------------------
@@ -122,9 +114,11 @@ def test_no_valid_word_fails():
         adc_wake_post.first_valid_instant(record, 19e-9, 0.25e-9)
 
 
-def test_wake_post_fails_without_data(tmp_path):
-    script = os.path.join(os.path.dirname(__file__), "..", "scripts", "adc_wake_post.py")
-    result = subprocess.run([sys.executable, script, str(tmp_path)],
+@pytest.mark.parametrize("script, figure", [("adc_sine_post.py", "sndr_db"),
+                                            ("adc_wake_post.py", "error_lsb")])
+def test_post_fails_without_data(tmp_path, script, figure):
+    path = os.path.join(os.path.dirname(__file__), "..", "scripts", script)
+    result = subprocess.run([sys.executable, path, str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode != 0
-    assert "error_lsb" not in result.stdout
+    assert figure not in result.stdout
