@@ -12,7 +12,7 @@ NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL        := rtl/athwart_seq_cosim.v rtl/athwart_seq.sv rtl/athwart_sar.sv
 COSIM      := $(BUILD)/cosim/athwart_seq_cosim.so
 
-.PHONY: all netlists cosim test check demo clean
+.PHONY: all netlists cosim test check demo crossed wake-sweep clean
 
 all: netlists cosim
 
@@ -65,6 +65,25 @@ demo: all
 	signoff sim signoff/athwart.toml adc_sine --corner typ
 	$(PYTHON) scripts/plot_spectrum.py $(DEMO_RUN)/codes.txt $(BUILD)/demo/spectrum_typ.png
 	@echo "spectrum: $(BUILD)/demo/spectrum_typ.png"
+
+# ----------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/corner_runs.rst
+# ----------------------------------------------------------------------------
+
+CROSSED         := ff_low_hot,ss_high_cold,sf_low_hot,sf_high_cold,fs_low_hot,fs_high_cold,ff_passive_wcs,ss_passive_bcs
+CROSSED_BENCHES := sampler comparator cdac_settle adc_pd
+JOBS            ?= 4
+
+crossed: all
+	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) \
+	    --samples 0 -j $(JOBS) --out $(BUILD)/crossed
+
+# pd released 0.7 ns before each of the five clk edges up to the counted instant
+WAKE_RELEASES := 40.3n,42.8n,45.3n,47.8n,50.3n
+
+wake-sweep: all
+	signoff sim signoff/athwart.toml adc_wake --corner typ \
+	    --at t_pd_off=$(WAKE_RELEASES) -j $(JOBS) --out $(BUILD)/wake_sweep
 
 clean:
 	rm -rf $(BUILD)

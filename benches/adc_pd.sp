@@ -20,22 +20,22 @@ rinn  inn_src  inn  50
 vrst  rst_src  0  pwl(0 0 3n 0 3.05n {vddd})
 vpd   pd_src   0  {vddd}
 
-.options method=gear reltol=1e-3
+.options method=trap xtrtol=7 reltol=1e-3
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
 * A transient from a defined start rather than an operating point, which
-* can leave the latches metastable. The average spans twelve clks periods
-* after the start-up transient.
+* can leave the latches metastable. The start-up charge is drawn within the
+* first clks period at the fast corner; the average spans the last four.
 .control
 save i(vvdda) i(vrefp) i(vrefn) v(pd_ana)
-tran 20p 300n uic
-meas tran i_vdda  avg i(vvdda) from=150n to=300n
-meas tran i_vrefp avg i(vrefp) from=150n to=300n
-meas tran i_vrefn avg i(vrefn) from=150n to=300n
-meas tran pd_low  min v(pd_ana) from=150n to=300n
+tran 1n 100n uic
+meas tran i_vdda  avg i(vvdda) from=50n to=100n
+meas tran i_vrefp avg i(vrefp) from=50n to=100n
+meas tran i_vrefn avg i(vrefn) from=50n to=100n
+meas tran pd_low  min v(pd_ana) from=50n to=100n
 let current_ua = (abs(i_vdda) + abs(i_vrefp) + abs(i_vrefn))*1e6
 echo "current_ua = $&current_ua"
 echo "pd_ana_min_v = $&pd_low"

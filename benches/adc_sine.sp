@@ -22,22 +22,24 @@ rinn  inn_src  inn  50
 vrst  rst_src  0  pwl(0 0 3n 0 3.05n {vddd})
 vpd   pd_src   0  0
 
-.options method=gear reltol=1e-3
+* ngspice drops trtol to 1 for a circuit with XSPICE devices, and xtrtol
+* puts it back to 7. Trap takes about a fifth fewer points than gear.
+.options method=trap xtrtol=7 reltol=1e-3
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
-* 4 settling words and 64 recorded ones, the first valid one near 91 ns
+* 4 settling words and 64 recorded ones, the first valid one near 78 ns
 .control
 set wr_singlescale
 set wr_vecnames
 save v(valid) v(chan) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdda) v(vrefp) v(vrefn) i(vvdda) i(vrefp) i(vrefn)
-tran 100p 935n
+tran 1n 922n
 
 * power into the macro over the 64 recorded samples (800 ns)
 let p_supply = -v(vdda)*i(vvdda) - v(vrefp)*i(vrefp) - v(vrefn)*i(vrefn)
-meas tran p_avg avg p_supply from=125n to=925n
+meas tran p_avg avg p_supply from=112.5n to=912.5n
 let power_mw = p_avg*1000
 echo "power_mw = $&power_mw"
 

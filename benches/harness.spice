@@ -12,9 +12,16 @@
 .param vrefp_v    = 0.8725
 .param vrefn_v    = 0.3275
 
-* clk-pin-to-DAC budget of the sequencer: 0.25 ns, and at 1.08 V the whole
-* 0.35 ns less the output buffer, so the CDAC settles in what the flow leaves
-.param seq_delay  = {vddd < 1.1 ? 0.3n : 0.25n}
+* Sequencer clk pin to register output, from the kit's Liberty with a 5%
+* derate: inverter, two clock-tree buffers and sg13g2_dfrbpq_1, which
+* drives the output buffer simulated below. The falling-edge registers sit
+* on the inverted clock, so this delay and the buffer's come out of the
+* CDAC's settling time.
+*   corner   inv_4   buf_8   buf_8   dfrbpq_1   sum x 1.05
+*   1.08 V   0.056   0.128   0.131   0.284      0.63 ns
+*   1.20 V   0.040   0.085   0.084   0.180      0.41 ns
+*   1.32 V   0.029   0.058   0.056   0.118      0.27 ns
+.param seq_delay  = {vddd < 1.14 ? 0.63n : (vddd < 1.26 ? 0.41n : 0.27n)}
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -42,11 +49,13 @@ xclks  clks  clks_src  vddd 0 sg13g2_buf_4
 * ----------------------------------------------------------------------------
 
 * ngspice gives d_cosim and both bridges 1 ns delays and dac_bridge a 1.0 V
-* high level by default, so every one is set here.
+* high level by default, so every one is set here. The 10 ps output edges
+* save a tenth of the time points against 1 ps; 50 ps edges stopped a run
+* with "timestep too small".
 .model bridge_in  adc_bridge(in_low={vddd/2} in_high={vddd/2}
 +                            rise_delay=1p fall_delay=1p)
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2}
-+                            t_rise=1p t_fall=1p)
++                            t_rise=10p t_fall=10p)
 .model sequencer  d_cosim(simulation="$ROOT/build/cosim/athwart_seq_cosim.so"
 +                         delay={seq_delay})
 

@@ -128,21 +128,56 @@ Run
 ===========================
 
 Symptom
-   One adc_sine run took 25 CPU-minutes against a budget of 8.
+   One adc_sine run took 25 to 28 CPU-minutes against a budget of 8, and
+   CI took 62 minutes on 8 cores.
 
 Cause
-   About 400 PSP transistors are evaluated at 15 ps average steps; the
-   matrix load (device evaluation) takes 90% of the time, so neither the
-   solver nor a larger maximum step helps. The trapezoidal method was 13%
-   faster over the first 100 ns.
+   ngspice reduces trtol to 1 for any circuit with XSPICE devices (the
+   bridges and d_cosim), so about 400 PSP transistors were evaluated at
+   87,000 time points. Device evaluation takes 90% of the time, so neither
+   the solver nor a larger maximum step alone helps much.
 
 Fix
-   None yet. The time is recorded in the README, and the CI time follows
-   from it.
+   ``.options method=trap xtrtol=7`` in the whole-converter decks, 10 ps
+   dac_bridge edges (50 ps stopped a run with "timestep too small") and a
+   1 ns maximum step. The same typical run, landed netlists and sequencer,
+   under each setting:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - settings
+        - time points
+        - CPU time
+        - SNDR
+        - words differing from gear
+      * - gear, trtol 1, 1 ps edges, 0.1 ns maximum step
+        - 87,010
+        - 1,587 s
+        - 49.79 dB
+        - (reference)
+      * - trap, xtrtol 7, 1 ps edges, 0.1 ns maximum step
+        - 31,983
+        - 684 s
+        - 50.08 dB
+        - 2 of 68, by 1 LSB
+      * - trap, xtrtol 7, 10 ps edges, 1 ns maximum step (taken)
+        - 28,941
+        - 656 s
+        - 49.90 dB
+        - 4 of 68, by 1 LSB
+
+   The three ran together with eight other runs on eight cores. An ideal
+   8-bit quantiser at -1 dBFS reads 47.8 to 51.1 dB in a 64-point record
+   as amplitude, offset and phase move by fractions of an LSB, so these
+   moves are quantisation, not error. KLU saved 1% on a 150 ns cut and was
+   not taken.
 
 Run
-   ``signoff sim signoff/athwart.toml adc_sine --corner typ --samples 0``
-   and the same deck cut to 100 ns with ``rusage all``.
+   ``signoff sim`` of adc_sine at typ with each setting, the codes of the
+   three runs compared word by word at the same strobe instants, and
+   ``rusage all`` for the time points. Every corner and seed then ran with
+   the taken settings in CI.
 
 8. Full scale short of 2.0 Vpp and clipping at the fast corner
 ==============================================================
@@ -187,3 +222,58 @@ Fix
 Run
    ``signoff run signoff/athwart.toml`` in CI (sampler at cold), then
    ``signoff sim signoff/athwart.toml sampler --corner cold``.
+
+10. First valid word depending on the release phase
+===================================================
+
+Symptom
+   With pd released at 325.3 ns instead of 320.3 ns at typ (0.7 ns before
+   a sampling instant), adc_wake read 0 LSB of error but wake_valid = 0
+   and first_valid_instant = 5.
+
+Cause
+   The sequencer counted sampling instants from its synchronised pd, two
+   clk edges after the pin. A release less than one tick before an instant
+   lost that instant from the count, although its conversion and the word
+   of the fourth instant came out right.
+
+Fix
+   The count starts at the clk edge that first samples the release, one
+   edge before idle falls. clks_fell, already synchronised, tells whether
+   that edge was an instant. The word of the fourth instant after the
+   release at the pin is now valid at every phase outside pd's setup and
+   hold window.
+
+Run
+   An Icarus run of the sequencer alone with the release stepped by 0.5 ns
+   over a whole sampling period: the first valid word was that of the fifth
+   instant for the five releases in the 2.5 ns before an instant with the
+   old count, and of the fourth everywhere with the new one. adc_wake now
+   releases pd 0.7 ns before an instant in CI, and ``make wake-sweep`` runs
+   the five ticks before it (doc/corner_runs.rst).
+
+11. DAC update path faster in co-simulation than the kit's gates
+================================================================
+
+Symptom
+   The co-simulation gave the sequencer 0.30 ns from the clk pin to its
+   outputs at 1.08 V, while the kit's Liberty gives about 0.63 ns for an
+   inverter, two clock-tree buffers and sg13g2_dfrbpq_1 at the slow corner
+   with a 5% derate, before the output buffer.
+
+Cause
+   The delay was set from the settling budget of the CDAC rather than from
+   the gates that the sequencer is built from. The library has only
+   rising-edge flip-flops, so the falling-edge SAR registers need the
+   inverted clock and a tree.
+
+Fix
+   benches/harness.spice takes each supply's Liberty sum: 0.63 ns at
+   1.08 V, 0.41 ns at 1.20 V and 0.27 ns at 1.32 V, with the kit's
+   sg13g2_buf_2 simulated after it.
+
+Run
+   ``signoff sim signoff/athwart.toml adc_sine --corner slow --samples 0``
+   with the landed CDAC and 0.63 ns: 47.3 dB (47.5 to 49.4 dB with 0.30 ns
+   in the landed CI run), the code reaching the CDAC about 0.47 ns before
+   the next rising clk edge.

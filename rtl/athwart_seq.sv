@@ -86,18 +86,24 @@ module athwart_seq (
     // Sampling instants since wake
     // ------------------------------------------------------------------------
 
-    // a word is valid from the fourth sampling instant after a release
+    // A word is valid from the fourth sampling instant after a release at
+    // the pin. The first instant counted is the one on the clk edge that
+    // first samples the release, one edge before idle falls; clks_fell tells
+    // whether that edge was an instant.
     logic [2:0] instants;
-    logic       instant_next, settled_next;
+    logic       instant_next, settled_next, waking;
 
     assign instant_next = (tick_next == 4'd0) || (tick_next == 4'd5);
     assign settled_next = (instants >= 3'd3);
+    assign waking       = idle & ~idle_next;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             instants <= 3'd0;
         else if (idle_next)
             instants <= 3'd0;
+        else if (waking)
+            instants <= (clks_fell || instant_next) ? 3'd1 : 3'd0;
         else if (instant_next && instants != 3'd4)
             instants <= instants + 3'd1;
 
