@@ -49,13 +49,13 @@ xclks  clks  clks_src  vddd 0 sg13g2_buf_4
 * ----------------------------------------------------------------------------
 
 * ngspice gives d_cosim and both bridges 1 ns delays and dac_bridge a 1.0 V
-* high level by default, so every one is set here. The 10 ps output edges
-* save a tenth of the time points against 1 ps; 50 ps edges stopped a run
+* high level by default, so every one is set here. Keep the 1 ps output
+* edges: with trap, 10 ps and 50 ps edges each stopped a whole-converter run
 * with "timestep too small".
 .model bridge_in  adc_bridge(in_low={vddd/2} in_high={vddd/2}
 +                            rise_delay=1p fall_delay=1p)
 .model bridge_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2}
-+                            t_rise=10p t_fall=10p)
++                            t_rise=1p t_fall=1p)
 .model sequencer  d_cosim(simulation="$ROOT/build/cosim/athwart_seq_cosim.so"
 +                         delay={seq_delay})
 
