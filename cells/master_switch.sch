@@ -16,12 +16,13 @@ C {iopin.sym} -300 -620 0 0 {name=p8 lab=vss}
 T {------------------------------------------------------------
 clock gating
 ------------------------------------------------------------} 0 -820 0 0 0.30 0.30 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=Menable_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=Menable_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 -700 0 0 {name=l2 lab=pd_ana}
 C {lab_pin.sym} 20 -670 0 0 {name=l3 lab=enable}
 C {lab_pin.sym} 20 -700 0 0 {name=l4 lab=vdda}
-T {static, small} 40 -770 0 0 0.20 0.20 {}
+T {static, wide so the NAND
+cannot kick enable off vdda} 40 -770 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -700 0 0 {name=Menable_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -730 0 0 {name=l5 lab=enable}
 C {lab_pin.sym} 300 -700 0 0 {name=l6 lab=pd_ana}
@@ -99,24 +100,26 @@ C {lab_pin.sym} -20 -260 0 0 {name=l50 lab=delay_2}
 C {lab_pin.sym} 20 -230 0 0 {name=l51 lab=delay_3}
 C {lab_pin.sym} 20 -260 0 0 {name=l52 lab=vdda}
 T {delay stage, small} 40 -330 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -260 0 0 {name=Mdelay_3_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -260 0 0 {name=Mdelay_3_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -290 0 0 {name=l53 lab=delay_3}
 C {lab_pin.sym} 300 -260 0 0 {name=l54 lab=delay_2}
 C {lab_pin.sym} 340 -230 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 340 -260 0 0 {name=l56 lab=vss}
-T {delay stage, small} 360 -330 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -260 0 0 {name=Mdelay_4_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fast fall, so the reset
+is released on time} 360 -330 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -260 0 0 {name=Mdelay_4_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -290 0 0 {name=l57 lab=vdda}
 C {lab_pin.sym} 620 -260 0 0 {name=l58 lab=delay_3}
 C {lab_pin.sym} 660 -230 0 0 {name=l59 lab=delay_4}
 C {lab_pin.sym} 660 -260 0 0 {name=l60 lab=vdda}
-T {delay stage, small} 680 -330 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -260 0 0 {name=Mdelay_4_n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide, holds delay_4 at vdda while
+the NAND stack lifts its gate} 680 -330 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -260 0 0 {name=Mdelay_4_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -290 0 0 {name=l61 lab=delay_4}
 C {lab_pin.sym} 940 -260 0 0 {name=l62 lab=delay_3}
 C {lab_pin.sym} 980 -230 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 980 -260 0 0 {name=l64 lab=vss}
-T {delay stage, small} 1000 -330 0 0 0.20 0.20 {}
+T {slow fall, only turns the reset on} 1000 -330 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -260 0 0 {name=Mlate_pa l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -290 0 0 {name=l65 lab=vdda}
 C {lab_pin.sym} 1260 -260 0 0 {name=l66 lab=delay_2}
@@ -164,12 +167,13 @@ C {lab_pin.sym} 620 360 0 0 {name=l88 lab=gate_p}
 C {lab_pin.sym} 660 390 0 0 {name=l89 lab=inp}
 C {lab_pin.sym} 660 360 0 0 {name=l90 lab=vss}
 T {bottom plate to input} 680 290 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 360 0 0 {name=Mbottom_gnd_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 360 0 0 {name=Mbottom_gnd_p l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 330 0 0 {name=l91 lab=boost_bottom_p}
 C {lab_pin.sym} 940 360 0 0 {name=l92 lab=hold_late}
 C {lab_pin.sym} 980 390 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 980 360 0 0 {name=l94 lab=vss}
-T {bottom plate reset} 1000 290 0 0 0.20 0.20 {}
+T {bottom plate reset, holds the plate
+near vss while Cboost first drives the gate} 1000 290 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 360 0 0 {name=Mcharge_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 330 0 0 {name=l95 lab=vdda}
 C {lab_pin.sym} 1260 360 0 0 {name=l96 lab=gate_p}
@@ -195,28 +199,30 @@ C {lab_pin.sym} 300 580 0 0 {name=l108 lab=track}
 C {lab_pin.sym} 340 610 0 0 {name=l109 lab=boost_bottom_p}
 C {lab_pin.sym} 340 580 0 0 {name=l110 lab=vss}
 T {starts the boost} 360 510 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 580 0 0 {name=Mpull_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 550 0 0 {name=l111 lab=pull_p}
-C {lab_pin.sym} 620 580 0 0 {name=l112 lab=gate_p}
-C {lab_pin.sym} 660 610 0 0 {name=l113 lab=boost_bottom_p}
-C {lab_pin.sym} 660 580 0 0 {name=l114 lab=vss}
-T {holds Mpass on for any input} 680 510 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 580 0 0 {name=Mpass_off_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 580 0 0 {name=Mpull_fast_p l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 550 0 0 {name=l181 lab=vdda}
+C {lab_pin.sym} 620 580 0 0 {name=l182 lab=clks}
+C {lab_pin.sym} 660 610 0 0 {name=l183 lab=pull_p}
+C {lab_pin.sym} 660 580 0 0 {name=l184 lab=vdda}
+T {lifts pull_p on the clks edge, ahead
+of the gate discharge, so Mpass stops
+draining Cboost into the gate} 680 510 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 580 0 0 {name=Mpass_off_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 550 0 0 {name=l115 lab=boost_top_p}
 C {lab_pin.sym} 940 580 0 0 {name=l116 lab=gate_p}
 C {lab_pin.sym} 980 610 0 0 {name=l117 lab=pull_p}
 C {lab_pin.sym} 980 580 0 0 {name=l118 lab=boost_top_p}
 T {turns Mpass off as the gate starts
-to fall, so the discharge takes
-little charge from Cboost} 1000 510 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 580 0 0 {name=Mrelief_p l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+to fall, so Cboost keeps its charge
+and the bottom plate stays at vss} 1000 510 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 580 0 0 {name=Mrelief_p l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 550 0 0 {name=l119 lab=gate_p}
 C {lab_pin.sym} 1260 580 0 0 {name=l120 lab=vdda}
 C {lab_pin.sym} 1300 610 0 0 {name=l121 lab=relief_p}
 C {lab_pin.sym} 1300 580 0 0 {name=l122 lab=vss}
-T {takes the boosted gate voltage, three
-times Mdischarge so its drain-source
-voltage stays near the boost} 1320 510 0 0 0.20 0.20 {}
+T {takes the boosted gate voltage, ten
+times Mdischarge so its source stays
+within 1.3 V of the gate (cold corner)} 1320 510 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 580 0 0 {name=Mdischarge_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 550 0 0 {name=l123 lab=relief_p}
 C {lab_pin.sym} 1580 580 0 0 {name=l124 lab=hold}
@@ -224,14 +230,14 @@ C {lab_pin.sym} 1620 610 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 1620 580 0 0 {name=l126 lab=vss}
 T {gate discharge, sets
 the sampling instant} 1640 510 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=Mclamp_p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=Mclamp_p l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l127 lab=vdda}
 C {lab_pin.sym} -20 800 0 0 {name=l128 lab=hold}
 C {lab_pin.sym} 20 830 0 0 {name=l129 lab=relief_p}
 C {lab_pin.sym} 20 800 0 0 {name=l130 lab=vdda}
-T {holds the relief midpoint at vdda
-while tracking, so Mrelief
-sees at most 1.1 V} 40 730 0 0 0.20 0.20 {}
+T {returns the relief midpoint to vdda
+before the gate rises, or Mrelief
+drains the gate into it} 40 730 0 0 0.20 0.20 {}
 T {------------------------------------------------------------
 negative side
 ------------------------------------------------------------} 0 1080 0 0 0.30 0.30 {}
@@ -253,12 +259,13 @@ C {lab_pin.sym} 620 1200 0 0 {name=l138 lab=gate_n}
 C {lab_pin.sym} 660 1230 0 0 {name=l139 lab=inn}
 C {lab_pin.sym} 660 1200 0 0 {name=l140 lab=vss}
 T {bottom plate to input} 680 1130 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1200 0 0 {name=Mbottom_gnd_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1200 0 0 {name=Mbottom_gnd_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1170 0 0 {name=l141 lab=boost_bottom_n}
 C {lab_pin.sym} 940 1200 0 0 {name=l142 lab=hold_late}
 C {lab_pin.sym} 980 1230 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 980 1200 0 0 {name=l144 lab=vss}
-T {bottom plate reset} 1000 1130 0 0 0.20 0.20 {}
+T {bottom plate reset, holds the plate
+near vss while Cboost first drives the gate} 1000 1130 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1200 0 0 {name=Mcharge_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1170 0 0 {name=l145 lab=vdda}
 C {lab_pin.sym} 1260 1200 0 0 {name=l146 lab=gate_n}
@@ -284,28 +291,30 @@ C {lab_pin.sym} 300 1420 0 0 {name=l158 lab=track}
 C {lab_pin.sym} 340 1450 0 0 {name=l159 lab=boost_bottom_n}
 C {lab_pin.sym} 340 1420 0 0 {name=l160 lab=vss}
 T {starts the boost} 360 1350 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1420 0 0 {name=Mpull_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1390 0 0 {name=l161 lab=pull_n}
-C {lab_pin.sym} 620 1420 0 0 {name=l162 lab=gate_n}
-C {lab_pin.sym} 660 1450 0 0 {name=l163 lab=boost_bottom_n}
-C {lab_pin.sym} 660 1420 0 0 {name=l164 lab=vss}
-T {holds Mpass on for any input} 680 1350 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1420 0 0 {name=Mpass_off_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1420 0 0 {name=Mpull_fast_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1390 0 0 {name=l185 lab=vdda}
+C {lab_pin.sym} 620 1420 0 0 {name=l186 lab=clks}
+C {lab_pin.sym} 660 1450 0 0 {name=l187 lab=pull_n}
+C {lab_pin.sym} 660 1420 0 0 {name=l188 lab=vdda}
+T {lifts pull_n on the clks edge, ahead
+of the gate discharge, so Mpass stops
+draining Cboost into the gate} 680 1350 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1420 0 0 {name=Mpass_off_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1390 0 0 {name=l165 lab=boost_top_n}
 C {lab_pin.sym} 940 1420 0 0 {name=l166 lab=gate_n}
 C {lab_pin.sym} 980 1450 0 0 {name=l167 lab=pull_n}
 C {lab_pin.sym} 980 1420 0 0 {name=l168 lab=boost_top_n}
 T {turns Mpass off as the gate starts
-to fall, so the discharge takes
-little charge from Cboost} 1000 1350 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1420 0 0 {name=Mrelief_n l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+to fall, so Cboost keeps its charge
+and the bottom plate stays at vss} 1000 1350 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1420 0 0 {name=Mrelief_n l=0.13u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1390 0 0 {name=l169 lab=gate_n}
 C {lab_pin.sym} 1260 1420 0 0 {name=l170 lab=vdda}
 C {lab_pin.sym} 1300 1450 0 0 {name=l171 lab=relief_n}
 C {lab_pin.sym} 1300 1420 0 0 {name=l172 lab=vss}
-T {takes the boosted gate voltage, three
-times Mdischarge so its drain-source
-voltage stays near the boost} 1320 1350 0 0 0.20 0.20 {}
+T {takes the boosted gate voltage, ten
+times Mdischarge so its source stays
+within 1.3 V of the gate (cold corner)} 1320 1350 0 0 0.20 0.20 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1420 0 0 {name=Mdischarge_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1390 0 0 {name=l173 lab=relief_n}
 C {lab_pin.sym} 1580 1420 0 0 {name=l174 lab=hold}
@@ -313,11 +322,11 @@ C {lab_pin.sym} 1620 1450 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 1620 1420 0 0 {name=l176 lab=vss}
 T {gate discharge, sets
 the sampling instant} 1640 1350 0 0 0.20 0.20 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1640 0 0 {name=Mclamp_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1640 0 0 {name=Mclamp_n l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1610 0 0 {name=l177 lab=vdda}
 C {lab_pin.sym} -20 1640 0 0 {name=l178 lab=hold}
 C {lab_pin.sym} 20 1670 0 0 {name=l179 lab=relief_n}
 C {lab_pin.sym} 20 1640 0 0 {name=l180 lab=vdda}
-T {holds the relief midpoint at vdda
-while tracking, so Mrelief
-sees at most 1.1 V} 40 1570 0 0 0.20 0.20 {}
+T {returns the relief midpoint to vdda
+before the gate rises, or Mrelief
+drains the gate into it} 40 1570 0 0 0.20 0.20 {}
