@@ -32,7 +32,7 @@ Vcode0  code0_in  0  PWL(0 0 8.0n 0 8.05n {vddd} 10.5n {vddd} 10.55n 0)
 Vreset  reset_in  0  0
 Vshare  share_in  0  PWL(0 {vddd} 1.5n {vddd} 1.55n 0)
 
-Xb7  code7  code7_in  vddd 0 sg13g2_buf_2
+Xb7  code7_buf  code7_in  vddd 0 sg13g2_buf_2
 Xb6  code6  code6_in  vddd 0 sg13g2_buf_2
 Xb5  code5  code5_in  vddd 0 sg13g2_buf_2
 Xb4  code4  code4_in  vddd 0 sg13g2_buf_2
@@ -42,6 +42,9 @@ Xb1  code1  code1_in  vddd 0 sg13g2_buf_2
 Xb0  code0  code0_in  vddd 0 sg13g2_buf_2
 Xbr  reset  reset_in  vddd 0 sg13g2_buf_2
 Xbs  share  share_in  vddd 0 sg13g2_buf_2
+
+* ammeter between the MSB buffer and its pin, for the pin load
+Vload7  code7_buf  code7  0
 
 * ============================================================================
 * Device under test
@@ -55,7 +58,7 @@ Xsp   top_p share common 0 sg13_lv_nmos w=2u l=0.13u
 Xsn   top_n share common 0 sg13_lv_nmos w=2u l=0.13u
 
 .option method=gear reltol=1e-4
-.save v(top_p) v(top_n) v(code7) v(vddd)
+.save v(top_p) v(top_n) v(code7) v(vddd) v(vdda) i(Vload7) i(Vdda) i(Vrefp) i(Vrefn)
 
 .control
 tran 2p 18.5n
@@ -103,6 +106,25 @@ foreach step 1 2 3 4 5 6
   end
   echo step $step settles in $&settle s
 end
+
+* pin load from the charge of the first MSB edge, energy of the six steps
+* and the idle current once every step has settled
+meas tran pin_charge integ i(Vload7) from=2.9n to=3.9n
+let code7_load_ff = abs(pin_charge) / supply * 1e15
+let drive_power = -v(vdda) * i(Vdda)
+let ref_power = -0.85 * i(Vrefp) - 0.35 * i(Vrefn)
+meas tran drive_energy integ drive_power from=2.5n to=18.5n
+meas tran ref_energy integ ref_power from=2.5n to=18.5n
+let vdda_pj = drive_energy * 1e12
+let ref_pj = ref_energy * 1e12
+meas tran idle_vdda avg i(Vdda) from=18n to=18.5n
+meas tran idle_vrefp avg i(Vrefp) from=18n to=18.5n
+meas tran idle_vrefn avg i(Vrefn) from=18n to=18.5n
+let idle_ua = (abs(idle_vdda) + abs(idle_vrefp) + abs(idle_vrefn)) * 1e6
+echo code7_load_ff = $&code7_load_ff
+echo vdda_pj = $&vdda_pj
+echo ref_pj = $&ref_pj
+echo idle_ua = $&idle_ua
 
 * a failed measure keeps its sentinel of 99 and fails the figure
 let settle_ns = worst * 1e9
