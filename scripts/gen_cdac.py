@@ -30,7 +30,8 @@ TO_P_NMOS = (0.028, 0.112)     # p side, gate of the pull-down
 TO_P_PMOS = (0.037, 0.025)     # p side, gate of the pull-up
 TO_N_NMOS = (0.037, 0.147)
 TO_N_PMOS = (0.064, 0.043)
-DRIVER = (0.75, 0.42)
+DRIVER = (0.42, 0.42)
+DRIVER_NMOS_LENGTH = 0.2       # um
 ASSIST = 0.15                  # PMOS, n-side pull-down
 
 MIN_WIDTH = 0.15
@@ -127,11 +128,11 @@ class Sheet:
         self.label(x + 20, y + 30, d)
         self.label(x + 20, y, b)
 
-    def inverter(self, name, x, y, sizes, units, a, out, high="vdda", low="vss", a_n=None):
+    def inverter(self, name, x, y, sizes, units, a, out, high="vdda", low="vss", a_n=None, n_length=0.13):
         """PMOS above NMOS; a_n gives the NMOS its own gate, as in the split drivers."""
         n, p = (width(per_unit, units) for per_unit in sizes)
         self.pmos(f"M{name}p", x, y, p, out, a, high, high)
-        self.nmos(f"M{name}n", x, y + 100, n, out, a_n or a, low, "vss")
+        self.nmos(f"M{name}n", x, y + 100, n, out, a_n or a, low, "vss", n_length)
 
     def mim(self, name, x, y, w, l, plus, minus):
         self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
@@ -177,11 +178,13 @@ def build():
         sheet.mim(f"Cp{bit}", x + 120, -960, w, l, "top_p", f"bottom_p{bit}")
         sheet.text(f"{w:g} x {l:g} um, within {abs(error):.4f} unit", x + 140, -1010, 0.2)
         sheet.inverter(f"dp{bit}", x, -860, DRIVER, units, f"gate_pp{bit}", f"bottom_p{bit}",
-                       "vrefp", "vrefn", a_n=f"gate_pn{bit}")
+                       "vrefp", "vrefn", a_n=f"gate_pn{bit}", n_length=DRIVER_NMOS_LENGTH)
         sheet.text(f"driver {pair(DRIVER, units)}", x + 40, -720, 0.2)
         if bit == BITS - 1:
-            sheet.text("driver NMOS wider than the PMOS: it turns on with about\n"
-                       "0.2 V of overdrive at the cold corner", x - 400, -880, 0.2)
+            sheet.text("driver NMOS at L 0.2 um: with its source at vrefn it has\n"
+                       "about 0.2 V of overdrive at the cold corner, where the\n"
+                       "kit's reverse short-channel effect gives it 50% more\n"
+                       "current per um than at 0.13 um", x - 400, -900, 0.2)
             sheet.text("pre-drivers at a fan-out of about 5 into the NMOS gate and 9\n"
                        "into the PMOS and assist gates, so the faster pull-up\n"
                        "waits for the pull-down", x - 400, -640, 0.2)
@@ -208,7 +211,7 @@ def build():
         sheet.text(f"{pair(MIDDLE, units)}, then {pair(TO_N_PMOS, units)}, {pair(TO_N_NMOS, units)}",
                    x + 40, 240, 0.2)
         sheet.inverter(f"dn{bit}", x, 340, DRIVER, units, f"gate_np{bit}", f"bottom_n{bit}",
-                       "vrefp", "vrefn", a_n=f"gate_nn{bit}")
+                       "vrefp", "vrefn", a_n=f"gate_nn{bit}", n_length=DRIVER_NMOS_LENGTH)
         sheet.pmos(f"Ma{bit}", x + 240, 340, width(ASSIST, units), "vrefn", f"gate_pp{bit}", f"bottom_n{bit}", "vrefp")
         sheet.text(f"driver {pair(DRIVER, units)}, assist {width(ASSIST, units):g}", x + 40, 480, 0.2)
         sheet.mim(f"Cn{bit}", x + 120, 620, w, l, "top_n", f"bottom_n{bit}")
