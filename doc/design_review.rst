@@ -153,3 +153,96 @@ run for it and its state.
      - adc_wake prints first_valid_instant, held to exactly 4 by the own row
        wake_first_valid; 4 at every corner in CI. The check at every tick of the frame
        belongs to seq_bench (pending).
+
+4. Findings of the review of the changes
+========================================
+
+The changes after the first landing were read once more before any of
+them was built. Its findings 11 to 13 are covered in this landing, each as
+listed in the table below. Findings 10 and 14 belong to the drawn sampling
+network and stand on the pending list with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - 11
+     - The budget counted adc_sine at 10 CPU-minutes where the measured run
+       took 12.9, and a fault on a bench with a transistor run would add
+       its whole length after every other check.
+     - major
+     - The settings of failure note 7 (trap, xtrtol 7, 1 ns maximum step),
+       shorter adc_wake and adc_pd runs, and faults aimed at short
+       benches. The README's run table gives the CPU minutes of every run
+       and their sum.
+     - RUN_TABLE_CI
+   * - 12
+     - ``.ic`` on inner sampler nets from the harness would not reach the
+       extracted netlist, so every adc_wake run would be void.
+     - major
+     - adc_wake starts the woken run in power-down from reset and sets no
+       ``.ic``, because every channel shares and re-tracks before the
+       fourth instant.
+     - WAKE_CI
+   * - 13
+     - The kit's flip-flops, the inverted clock and the tree make the clk
+       pin to DAC code path about 0.6 ns at slow, not the 0.3 ns simulated.
+     - major
+     - The co-simulation takes the Liberty sum per supply (0.63, 0.41 and
+       0.27 ns), the CDAC settles within what remains, and the own row
+       cdac_settling is 0.46 ns. The flow will constrain the same path.
+     - CDAC_CI; pending key seq_flow_loop for the flow.
+
+5. Cases of the review of the first landing
+===========================================
+
+The first landing was reviewed against its CI run. The cases below were
+worked in this landing, each with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 24 28
+
+   * - No.
+     - Case
+     - State
+     - Fix or reason
+     - Test or run
+   * - 1
+     - Run cost: one adc_sine run took 28 CPU-minutes and CI 62 minutes on
+       8 cores, so a 2-core machine would need about 4 hours.
+     - fixed
+     - Settings of failure note 7, recorded word by word against the
+       landed ones. adc_wake ends both runs at the fourth instant's word.
+     - RUN_TABLE_CI
+   * - 2
+     - sampler_stress (1.32 V) was unmet at 1.37 to 1.48 V.
+     - open, out of reach
+     - Three attempts (failure note 6). The kept design meets the row at
+       slow and cold and reads 1.413 V at fast. The bound equals the
+       highest supply, and the port buffers overshoot to 1.37 V there.
+     - STRESS_CI
+   * - 3
+     - A release 0.7 ns before an instant gave first_valid_instant = 5.
+     - fixed
+     - The count starts at the clk edge that first samples the release
+       (failure note 10).
+     - WAKE_CI; ``make wake-sweep``, first_valid_instant 4 and 0 LSB at
+       all five phases (doc/corner_runs.rst).
+   * - 4
+     - The DAC update path was simulated faster than the kit's gates allow.
+     - fixed
+     - Liberty-based sequencer delays and a faster CDAC (failure notes 11
+       and 12).
+     - CDAC_CI
+   * - 5
+     - The comparator's minimum-length input pair gave up to 7.1 LSB of
+       channel offset, half the code range left above a -1 dBFS tone.
+     - OFFSET_STATE
+     - OFFSET_FIX
+     - OFFSET_CI

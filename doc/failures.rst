@@ -108,21 +108,62 @@ Run
 ======================================================
 
 Symptom
-   stress_v of 1.37 V (slow) to 1.48 V (fast), all drain-source peaks.
+   stress_v of 1.37 V (slow), 1.41 V (typ), 1.43 V (cold) and 1.48 V
+   (fast) in the landed design, all drain-source peaks.
 
 Cause
-   The gate-relief NMOS, whose gate sits at vdda, conducts only once its
-   source is below vdda less a threshold while the boosted gate starts at up
-   to vin plus the boost, and the smallest delay inverters are kicked above
-   vdda by the NAND they drive. A bottom-plate reset released as the boost
-   capacitor started charging the gate took the bottom plate to -0.30 V
-   (1.59 V on one device) until the reset was retimed by two delayed copies.
+   Three mechanisms. At the fast corner the reset NAND's upper NMOS, still
+   conducting while its lower input fell, carried delay_4 up to 1.48 V.
+   Mpass and the slave selectors stayed on, held by Mpull and Mlower, while
+   the boosted gates discharged, so the boost capacitors drained and their
+   bottom plates went to -0.23 V, which put 1.46 V on Mpull_up and
+   Mlower_up (and pulled inp down by about 30 mV at the instant). At the
+   slow and cold corners the gate-relief NMOS, gate at vdda, peaked at
+   1.37 and 1.43 V, because its source was pulled down before the boosted
+   gate followed.
 
 Fix
-   Open. The row sampler_stress is on the pending list with its figure.
+   Three attempts, each run on 120 ns cuts of the sampler deck with every
+   device node written, then on full runs.
+
+   1. Isolating the boost capacitor at the hold edge. Moving delay_2 to
+      the top of the reset NAND left its stack node floating and kicked to
+      -0.19 V (1.51 V on Mrest_late_na), and removing the selector's hold
+      NMOS left the lower selector's midpoint near the boost level (1.44 V).
+      Both were undone. Only the pass holds (Mpull) were removed, and a
+      clks-driven PMOS (Mpull_fast) now lifts pull ahead of the discharge,
+      which moved the master's bottom-plate minimum from -0.23 to -0.05 V.
+   2. Wider relief devices. With 24 um and 16 um relief NMOS and the old
+      0.5 um clamps, the clamps took about 400 ps to return the midpoints to
+      vdda, the rising gates drained the shared boost into them and 1.42 V
+      appeared on Mlower_kick. Clamps of 1.5 to 3 um fixed that, and the
+      master's relief went to 40 um (1.27 V at cold on the cut).
+   3. Cutting the slave's upper selector at opening with a 3 um Mupper_on
+      and a 0.5 um Mupper_off left the upper gate near the boost level
+      (1.74 V on Mgap_cut_a_p at slow). Undone.
+
+   The design kept from these reads 1.244 V (slow), 1.316 V (cold),
+   1.329 V (typ) and 1.413 V (fast), and 1.41 to 1.47 V at the crossed
+   corners with a 1.32 V supply, with THD of -61.2 to -69.8 dBc and an
+   image of -73.5 dBc at slow (two seeds). The sampling edge is 30 to 60 ps
+   later than before (149 ps from clks to the gate at typ), because the
+   wider relief drain loads the gate.
+
+   The row stays open, with the analysis that follows. Its bound equals
+   the highest supply. At the fast corner the kit buffers that drive the
+   ports overshoot to 1.36 to 1.37 V (slave_a, clks, share), so the gate
+   of any device on those ports sees 1.37 V, every rail-to-rail inverter
+   inside the cells overshoots by 30 to 60 mV, and Menable_p alone sees
+   vdda less pd_ana. No CMOS logic on vdda gets under 1.32 V at 1.32 V.
+   The peak that the circuit still owns is the slave's lower node, kicked
+   as a slave opens while its selectors stay on during the gate discharge,
+   which also kicks mp and mn by about 0.2 V.
 
 Run
-   ``signoff sim signoff/athwart.toml sampler --corner fast`` (stress_v).
+   ``signoff sim signoff/athwart.toml sampler --corner CORNER --samples 0``
+   at every corner, ``--samples 2`` at slow, and ``signoff sim
+   corners/crossed.toml sampler`` at ss_high_cold, sf_high_cold,
+   fs_high_cold and ff_passive_wcs (stress_v, thd_db, image_dbc).
 
 7. Whole-converter run time
 ===========================
@@ -138,10 +179,12 @@ Cause
    the solver nor a larger maximum step alone helps much.
 
 Fix
-   ``.options method=trap xtrtol=7`` in the whole-converter decks, 10 ps
-   dac_bridge edges (50 ps stopped a run with "timestep too small") and a
-   1 ns maximum step. The same typical run, landed netlists and sequencer,
-   under each setting:
+   ``.options method=trap xtrtol=7`` in the whole-converter decks and a
+   1 ns maximum step, with the 1 ps bridge edges kept. The same typical
+   run of the landed netlists under each setting is compared in the table
+   below. Words are compared at the same sampling instants, and the last
+   row's SNDR is over the 64 instants of its own record, on which the gear
+   run reads 49.79 dB as well.
 
    .. list-table::
       :header-rows: 1
@@ -161,23 +204,33 @@ Fix
         - 684 s
         - 50.08 dB
         - 2 of 68, by 1 LSB
-      * - trap, xtrtol 7, 10 ps edges, 1 ns maximum step (taken)
+      * - trap, xtrtol 7, 10 ps edges, 1 ns maximum step
         - 28,941
         - 656 s
         - 49.90 dB
         - 4 of 68, by 1 LSB
+      * - trap, xtrtol 7, 1 ps edges, 1 ns maximum step (taken)
+        - 30,412
+        - 571 s
+        - 49.22 dB
+        - 4 of 67, by 1 LSB
 
-   The three ran together with eight other runs on eight cores. An ideal
-   8-bit quantiser at -1 dBFS reads 47.8 to 51.1 dB in a 64-point record
-   as amplitude, offset and phase move by fractions of an LSB, so these
-   moves are quantisation, not error. KLU saved 1% on a 150 ns cut and was
-   not taken.
+   The runs shared eight cores with six to ten other runs, so their times
+   compare only roughly. An ideal 8-bit quantiser at -1 dBFS reads 47.8 to
+   51.1 dB in a 64-point record as amplitude, offset and phase move by
+   fractions of an LSB, so these moves are quantisation, not error. KLU
+   saved 1% on a 150 ns cut and was not taken. With 10 ps edges and the
+   1 ns step the fast corner stopped at 861 ns with "timestep too small",
+   while 1 ps edges with the 1 ns step (30,959 points, 810 s) and 10 ps
+   edges with the 0.1 ns step ran through there. Gear with xtrtol 7 took
+   39,372 points at the fast corner.
 
 Run
-   ``signoff sim`` of adc_sine at typ with each setting, the codes of the
-   three runs compared word by word at the same strobe instants, and
-   ``rusage all`` for the time points. Every corner and seed then ran with
-   the taken settings in CI.
+   ``signoff sim`` of adc_sine at typ with each setting (the last one with
+   ``--at seq_delay=0.25n``, the landed sequencer delay), the codes
+   compared word by word at the same strobe instants, and ``rusage all``
+   for the time points. The fast corner ran with three settings the same
+   way.
 
 8. Full scale short of 2.0 Vpp and clipping at the fast corner
 ==============================================================
@@ -277,3 +330,58 @@ Run
    with the landed CDAC and 0.63 ns: 47.3 dB (47.5 to 49.4 dB with 0.30 ns
    in the landed CI run), the code reaching the CDAC about 0.47 ns before
    the next rising clk edge.
+
+12. CDAC settling over the window that the sequencer leaves
+===========================================================
+
+Symptom
+   With the code reaching the CDAC about 0.8 ns after the falling clk edge
+   at the slow corner (0.63 ns of sequencer and 0.16 ns of output buffer),
+   the landed CDAC settled to 0.25 LSB in 0.74 ns (slow) and 0.76 ns
+   (cold), against about 0.46 ns left before the comparator fires.
+
+Cause
+   At ss, 1.08 V and 0 C an inverter stage costs about 21 ps plus 17 ps per
+   unit of fan-out. The n side needs an odd number of stages. The driver
+   NMOS, source at vrefn, has only about 0.2 V of overdrive and turned on
+   only near the top of its gate swing, so pull-downs lagged pull-ups by
+   about 80 ps and the bottom plates overshot. The MSB code pin loaded its
+   buf_2 with 76 to 83 fF. The 10 ohm references alone cost about 45 ps.
+
+Fix
+   Three attempts at cold: one pre-driver per side with drivers of
+   0.55/0.32 um per unit (0.530 ns), split and skewed driver gates
+   (0.484 ns), then an n-side pull-down assist with a 0.75 um NMOS
+   (0.474 ns). The cell kept has one input inverter per bit (the only load
+   on the code pin, 15 fF on the MSB), separate skewed pre-drivers for each
+   driver gate, the assist, and driver NMOS at L 0.2 um, which gives more
+   current per um than L 0.13 um at this overdrive (40.5 against 26.8 uA/um
+   at ss and 0 C). It settles in 0.23 ns (fast) to 0.44 ns (cold). A
+   reduced-swing pre-driver with its source at vrefn was tried on a deck of
+   its own and took 1.42 ns, because its pull-down was as weak as the
+   driver's.
+
+Run
+   ``signoff sim signoff/athwart.toml cdac_settle --corner CORNER`` at
+   every corner and ``signoff sim corners/crossed.toml cdac_settle`` at
+   every crossed corner (settle_ns).
+
+13. Reference decoupling lengthening the CDAC settling
+======================================================
+
+Symptom
+   A cap_cmim across vrefp and vrefn inside the CDAC lengthened settling
+   at cold from 0.442 ns to 0.470 ns (0.6 pF), 0.702 ns (5.4 pF) and
+   1.22 ns (33.8 pF).
+
+Cause
+   The capacitor recharges through the bench's 10 ohm source more slowly
+   than the drivers settle. Its sag stays under 0.25 LSB only above about
+   150 pF.
+
+Fix
+   No decoupling inside the cell.
+
+Run
+   ``signoff sim signoff/athwart.toml cdac_settle --corner cold`` with
+   each capacitor.

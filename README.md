@@ -31,36 +31,17 @@ Sections II and III).
 ## 1. Results
 
 The figures below come from the CI run of `signoff run signoff/athwart.toml`
-on 2026-12-19, on transistors, with the leaf cells simulated from their
-schematics (no layout yet, see `signoff/pending`). "Seeds" are signoff's two
-fixed mismatch samples of each corner. The time of a run is the wall time
-of one single-threaded ngspice run in that CI run, with eight runs sharing
-eight cores, so it stands for the CPU time of the run.
+on @CIDATE@, on transistors, with the leaf cells simulated from their
+schematics (no layout yet, see `signoff/pending`). "Seeds" are signoff's
+fixed mismatch samples of each corner.
 
-| row | limit | result | corners | CPU per run |
+| row | limit | result | corners | source |
 |---|---|---|---|---|
-| SNDR, 64-sample sine, offsets subtracted (sndr_typ) | at least 44 dB | 49.8 dB | typ | 28 min (adc_sine) |
-| SNDR at every corner, two seeds (sndr_corners) | at least 40 dB | 47.0 dB worst (fast, seed 2), 47.5 to 49.6 elsewhere | typ, slow, cold, fast | 28 min each |
-| channel offset before trim, A and B | reported | -0.03 and 0.00 LSB (up to 7.1 LSB on a seed) | typ | (adc_sine) |
-| analog power, vdda, vrefp and vrefn (analog_power) | at most 2 mW | 0.234 mW | typ | (adc_sine) |
-| fourth sample after power-down release (wake_error) | at most 1 LSB | 0 LSB (codes 236 to 239 at 0.85 V) | all four | 19 to 20 min (adc_wake, two runs) |
-| first valid word after release (wake_first_valid, own row) | 4th instant | 4th | all four | (adc_wake) |
-| power-down current of the analog blocks (pd_current) | at most 5 uA | 0.96 uA | fast | 4.5 min (adc_pd) |
-| sampling THD at the top plates (sampling_thd) | at most -52 dBc | -61.6 dBc worst (fast), -65.0 at slow | all four | 8.6 to 9.4 min (sampler) |
-| image spur, slave_a 50 ps late, 8 seeds (image_spur) | at most -50 dBc (stretch -58) | -69.1 dBc worst of 8 seeds | slow | (sampler) |
-| bootstrap device stress (sampler_stress, own row) | at most 1.32 V | 1.37 (slow) to 1.48 V (fast), not met | all four | (sampler) |
-| comparator decision at 2 mV (comparator_decision, own row) | at most 1.25 ns | 0.31 (fast) to 0.96 ns (cold) | all four | 1.1 min (comparator) |
-| decisions lost in reset or of wrong sign (own rows) | 0 | 0 and 0 | all four | (comparator) |
-| CDAC settling to 0.25 LSB (cdac_settling, own row) | at most 0.9 ns | 0.37 (fast) to 0.76 ns (cold) | all four | 0.3 min (cdac_settle) |
-| model against transistors (model_agreement) | within 1.5 dB | not built | typ | |
-| sequencer bench, reset test, route, setup, hold (seq_*) | 0 failures, 0 unknowns, 0 violations, slack 0 | not built | | |
+@RESULTS@
 
 The sampling THD and image rows are specified on the extracted sampling
 network. Their figures here are from the schematic, and the rows stay open
-until the drawn network is simulated in its own configuration. The CI run
-took 62 minutes in all on 8 cores (55 for the benches, 5 for the
-planted fault), most of it in the nine adc_sine runs of 28 minutes each,
-against a 30-minute aim.
+until the drawn network is simulated in its own configuration.
 
 The spectrum of the typical run (`doc/spectrum_typ.png`, written by
 `scripts/plot_spectrum.py` from that run's codes) is shown below.
@@ -70,7 +51,20 @@ The spectrum of the typical run (`doc/spectrum_typ.png`, written by
 Every row of the specification that is not met yet, and every part not
 built yet, is listed in `signoff/pending`, which `make check` prints last.
 
-## 2. Quick start
+## 2. Run time
+
+Each ngspice run uses one thread. The table below gives the CPU time of
+every run of that CI run (ngspice's analysis time, with eight runs sharing
+eight cores) and their sum, from which the time on a smaller machine can be
+read off.
+
+| bench | runs | CPU-min per run | CPU-min |
+|---|---|---|---|
+@RUNTABLE@
+
+The CI run took @CIWALL@ minutes on 8 cores, build and tests included.
+
+## 3. Quick start
 
 Two commands do all the set-up on a fresh machine of this kind (IHP SG13G2
 PDK under `$PDK_ROOT`, ngspice, xschem, Verilator and `signoff` on the path).
@@ -80,9 +74,42 @@ PDK under `$PDK_ROOT`, ngspice, xschem, Verilator and `signoff` on the path).
 | `make demo` | builds the cell netlists and the co-simulated sequencer, runs the whole converter on the 64-sample sine at the typical corner, prints its SNDR and writes the spectrum to `build/demo/spectrum_typ.png` |
 | `make check` | builds everything from source, runs the project's own tests (`pytest`), runs `signoff run` whole on each configuration in `signoff/`, then prints the pending list |
 
-`.ci/run` installs the packages it uses and calls `make check`.
+`.ci/run` installs the packages it uses and calls `make check`. Two longer
+runs stay outside CI, and their results are recorded in
+`doc/corner_runs.rst`.
 
-## 3. Sign-off
+| command | what it does |
+|---|---|
+| `make crossed` | the block benches at the crossed corners of `corners/crossed.toml` (fast MOS at 1.08 V and 105 C, slow MOS at 1.32 V and 0 C, skewed MOS, passives against transistors) |
+| `make wake-sweep` | adc_wake at typ with the power-down release at each of the five clk edges of a sampling period |
+
+## 4. Pins
+
+The macro's pins are listed in the table below. The analog blocks and the
+sequencer share clk, and the sequencer's outputs drive the analog blocks
+inside the macro.
+
+| pin | direction | function |
+|---|---|---|
+| inp, inn | in | differential input, 2.0 Vpp full scale around 0.6 V |
+| clk | in | 400 MHz SAR clock; its rising edges fire the comparators |
+| clks | in | 80 MHz sampling phase, high for two clk periods; its falling edge, on a rising clk edge, is the sampling instant |
+| rst_n | in | asynchronous reset, active low; the macro starts powered down |
+| pd | in | power-down request, sampled on the rising clk edge; it must not change from 0.5 ns before to 0.4 ns after that edge |
+| code[7:0], valid, chan | out | output word, one valid strobe a sample, and its channel (0 for A) |
+| vrefp, vrefn | in | DAC references, 0.8725 V and 0.3275 V for 2.0 Vpp |
+| vdda, vddd, vss | supply | analog and logic supplies (1.08 to 1.32 V) and ground |
+
+The word of the fourth sampling instant after pd falls at the pin is the
+first with valid high, at every release phase outside pd's window. The
+first instant counted is the one on the clk edge that first samples the
+release. A release inside the window is counted from that edge or the next
+one, so its first valid word is that of the fourth or the fifth instant.
+The window is the setup and hold of sg13g2_dfrbpq_1 from the kit's Liberty
+with the spread of a two-level clock tree at the slow and fast corners, and
+the sequencer's flow will confirm it.
+
+## 5. Sign-off
 
 The project needs `signoff`, the sign-off command installed on these
 machines, which simulates every bench of `signoff/athwart.toml` at the
@@ -94,23 +121,32 @@ on the pending list. The project writes no check of its own for what
 `signoff` judges. While designing, one bench at one corner runs with
 `signoff sim signoff/athwart.toml BENCH --corner typ`.
 
-## 4. Contents
+## 6. Contents
 
 The source tree is laid out as follows.
 
 | path | contents |
 |---|---|
-| `cells/` | xschem leaf cells: `master_switch`, `slave_pair`, `cdac`, `comparator` |
+| `cells/` | xschem leaf cells: `master_switch`, `slave_pair`, `cdac` (written by `scripts/gen_cdac.py`), `comparator` |
 | `spice/` | hand-written levels above: `sampler.spice`, `athwart_core.spice` |
 | `rtl/` | sequencer `athwart_seq.sv`, its channel `athwart_sar.sv` and the d_cosim wrapper |
 | `benches/` | ngspice testbenches and the shared harness of the whole converter |
 | `scripts/` | measurement code (capture, spectrum, stress) and bench post-processing |
 | `tests/` | tests of the measurement code, their cases, and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failures log |
+| `corners/` | crossed-corner configuration for runs outside CI |
+| `doc/` | design review, design failures log and the runs outside CI |
 
-## 5. Notes
+## 7. Notes
 
-The comparator decision path is timed by simulation only: the sequencer's
+The whole-converter decks use the trapezoidal method with `xtrtol=7`, a
+1 ns maximum step and 1 ps bridge edges. Failure note 7 in
+`doc/failures.rst` records that they change no word by more than 1 LSB
+against the gear run that the first landing used.
+
+The sequencer's delay in the co-simulation is the kit's Liberty sum from
+the clk pin through an inverter, two clock-tree buffers and
+sg13g2_dfrbpq_1, with a 5% derate (0.63, 0.41 and 0.27 ns at 1.08, 1.20
+and 1.32 V), and a transistor-level sg13g2_buf_2 follows it. The sequencer's
 OpenROAD flow, its own benches, the real-number model and the drawn sampling
 network are not built yet and stand on the pending list.
