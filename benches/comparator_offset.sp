@@ -19,10 +19,13 @@ Rrefn    refn_src  vrefn  10
 * ============================================================================
 
 * Decisions on the rising clk edges from 5 ns, one every 2.5 ns. The ramp
-* switches are closed up to 86 ns; then the top plates float and code 192
-* (bit 6 set at 91.25 ns) steps them by 64 LSB.
+* is copied onto the top plates in each clk-low half, and the plates float
+* from 0.33 ns before each edge, as they do in the converter. The copying
+* stops at 86 ns; code 192 (bit 6 set at 91.25 ns) then steps the floating
+* plates by 64 LSB.
 Vclk     clk_in    0  PULSE(0 {vddd} 5n 20p 20p 1.23n 2.5n)
 Vcmpen   cmpen_in  0  PWL(0 0 3.75n 0 3.8n {vddd})
+Vcopy    copy_in   0  PULSE(0 {vddd} 1.35n 20p 20p 0.8n 2.5n)
 Vramp    ramp_in   0  PWL(0 {vddd} 86.25n {vddd} 86.3n 0)
 Vreset   reset_in  0  0
 Vhigh    high_in   0  {vddd}
@@ -31,7 +34,7 @@ Vcode6   code6_in  0  PWL(0 0 91.25n 0 91.3n {vddd})
 
 Xbclk    clk    clk_in    vddd 0 sg13g2_buf_2
 Xbcmpen  cmpen  cmpen_in  vddd 0 sg13g2_buf_2
-Xbramp   ramp   ramp_in   vddd 0 sg13g2_buf_2
+Xcopy    copy   copy_in   ramp_in  vddd 0 sg13g2_and2_2
 Xbreset  reset  reset_in  vddd 0 sg13g2_buf_2
 Xb7      code7  high_in   vddd 0 sg13g2_buf_2
 Xb6      code6  code6_in  vddd 0 sg13g2_buf_2
@@ -46,9 +49,8 @@ Xblow    low    low_in    vddd 0 sg13g2_buf_2
 Vinp     ramp_p    0  PWL(0 0.28 5n 0.28 45n 0.32)
 Vinn     ramp_n    0  PWL(0 0.32 5n 0.32 45n 0.28)
 
-* the ramp reaches the top plates through switches as in the landed bench
-Xsp      top_p  ramp  ramp_p  0  sg13_lv_nmos w=2u l=0.13u
-Xsn      top_n  ramp  ramp_n  0  sg13_lv_nmos w=2u l=0.13u
+Xsp      top_p  copy  ramp_p  0  sg13_lv_nmos w=4u l=0.13u
+Xsn      top_n  copy  ramp_n  0  sg13_lv_nmos w=4u l=0.13u
 
 * ============================================================================
 * CDAC, comparator and output loads
