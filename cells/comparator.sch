@@ -22,30 +22,30 @@ while the latch keeps its last decision} -560 -300 0 0 0.25 0.25 {}
 T {------------------------------------------------------------
 clock gate, clk AND cmpen
 ------------------------------------------------------------} -260 -780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -600 0 0 {name=Mgp1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -600 0 0 {name=Mgp1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -630 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} -220 -600 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} -180 -570 0 0 {name=l3 lab=fire_b}
 C {lab_pin.sym} -180 -600 0 0 {name=l4 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mgp2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=Mgp2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l5 lab=vdda}
 C {lab_pin.sym} -20 -600 0 0 {name=l6 lab=cmpen}
 C {lab_pin.sym} 20 -570 0 0 {name=l7 lab=fire_b}
 C {lab_pin.sym} 20 -600 0 0 {name=l8 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -450 0 0 {name=Mgn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -450 0 0 {name=Mgn1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -480 0 0 {name=l9 lab=fire_b}
 C {lab_pin.sym} -220 -450 0 0 {name=l10 lab=clk}
 C {lab_pin.sym} -180 -420 0 0 {name=l11 lab=gate_mid}
 C {lab_pin.sym} -180 -450 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -350 0 0 {name=Mgn2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -350 0 0 {name=Mgn2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -380 0 0 {name=l13 lab=gate_mid}
 C {lab_pin.sym} -220 -350 0 0 {name=l14 lab=cmpen}
 C {lab_pin.sym} -180 -320 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -180 -350 0 0 {name=l16 lab=vss}
 T {clk sits next to the output so its edge,
 not cmpen, times the decision.
-2 um stacked NMOS drive the tail and
-four reset gates (about 15 fF) in 30 ps} -140 -470 0 0 0.2 0.2 {}
+4 um stacked NMOS and 3 um PMOS: the tail
+turns on about 15 ps sooner at cold} -140 -470 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 PMOS-input StrongARM
 ------------------------------------------------------------} 240 -780 0 0 0.3 0.3 {}
@@ -54,43 +54,48 @@ C {lab_pin.sym} 420 -630 0 0 {name=l17 lab=vdda}
 C {lab_pin.sym} 380 -600 0 0 {name=l18 lab=fire_b}
 C {lab_pin.sym} 420 -570 0 0 {name=l19 lab=tail}
 C {lab_pin.sym} 420 -600 0 0 {name=l20 lab=vdda}
-T {8 um tail, about 2x an input device
-for fast regeneration at 1.08 V} 450 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -450 0 0 {name=Minp l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8 um tail: a wider tail loads fire_b
+and was slower at cold} 450 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -450 0 0 {name=Minp l=0.26u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -480 0 0 {name=l21 lab=tail}
 C {lab_pin.sym} 280 -450 0 0 {name=l22 lab=top_p}
 C {lab_pin.sym} 320 -420 0 0 {name=l23 lab=drain_a}
 C {lab_pin.sym} 320 -450 0 0 {name=l24 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -450 0 0 {name=Minn l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -450 0 0 {name=Minn l=0.26u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -480 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} 480 -450 0 0 {name=l26 lab=top_n}
 C {lab_pin.sym} 520 -420 0 0 {name=l27 lab=drain_b}
 C {lab_pin.sym} 520 -450 0 0 {name=l28 lab=vdda}
-T {8 um input pair, L 0.13 um for speed;
-offset is removed per channel,
-gm sets noise against kickback} 560 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=Mcpa l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {12/0.26 um input pair. At 0.13 um the
+length mismatch alone gave 6 mV sigma of
+offset; 0.26 um cuts it about 3.5x, and
+12 um holds the current at cold.
+About 14 fF per input in reset} 560 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=Mcpa l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 0 {name=l29 lab=drain_a}
 C {lab_pin.sym} 280 -300 0 0 {name=l30 lab=out_b}
 C {lab_pin.sym} 320 -270 0 0 {name=l31 lab=out_a}
 C {lab_pin.sym} 320 -300 0 0 {name=l32 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=Mcpb l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=Mcpb l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 0 {name=l33 lab=drain_b}
 C {lab_pin.sym} 480 -300 0 0 {name=l34 lab=out_a}
 C {lab_pin.sym} 520 -270 0 0 {name=l35 lab=out_b}
 C {lab_pin.sym} 520 -300 0 0 {name=l36 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=Mcna l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=Mcna l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 0 {name=l37 lab=out_a}
 C {lab_pin.sym} 280 -150 0 0 {name=l38 lab=out_b}
 C {lab_pin.sym} 320 -120 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 320 -150 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=Mcnb l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -150 0 0 {name=Mcnb l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -180 0 0 {name=l41 lab=out_b}
 C {lab_pin.sym} 480 -150 0 0 {name=l42 lab=out_a}
 C {lab_pin.sym} 520 -120 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 520 -150 0 0 {name=l44 lab=vss}
-T {cross-coupled pair, 3 um PMOS and 1.5 um NMOS,
-regeneration gain against output load} 560 -230 0 0 0.2 0.2 {}
+T {The input pair gains only about 2 before the
+PMOS conduct, so their mismatch reaches the input
+at half: 4/0.15 um, as long as cold timing allows.
+NMOS 2/0.26 um regenerate sooner at 1.08 V than
+at minimum length and match better} 560 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=Mra l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l45 lab=drain_a}
 C {lab_pin.sym} 180 0 0 0 {name=l46 lab=fire_b}
@@ -122,28 +127,29 @@ T {The StrongARM resets both outputs low. An inverter on each
 output makes the latch inputs high in reset, the hold state of a
 NAND latch, and keeps the latch state off the regenerating nodes,
 whose unequal loading otherwise shifts the decision} 1140 -720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -550 0 0 {name=Mia_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -550 0 0 {name=Mia_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -580 0 0 {name=l201 lab=vdda}
 C {lab_pin.sym} 1180 -550 0 0 {name=l202 lab=out_a}
 C {lab_pin.sym} 1220 -520 0 0 {name=l203 lab=set_a}
 C {lab_pin.sym} 1220 -550 0 0 {name=l204 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -450 0 0 {name=Mia_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -450 0 0 {name=Mia_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -480 0 0 {name=l205 lab=set_a}
 C {lab_pin.sym} 1180 -450 0 0 {name=l206 lab=out_a}
 C {lab_pin.sym} 1220 -420 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 1220 -450 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -550 0 0 {name=Mib_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -550 0 0 {name=Mib_p l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -580 0 0 {name=l209 lab=vdda}
 C {lab_pin.sym} 1380 -550 0 0 {name=l210 lab=out_b}
 C {lab_pin.sym} 1420 -520 0 0 {name=l211 lab=set_b}
 C {lab_pin.sym} 1420 -550 0 0 {name=l212 lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -450 0 0 {name=Mib_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -450 0 0 {name=Mib_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -480 0 0 {name=l213 lab=set_b}
 C {lab_pin.sym} 1380 -450 0 0 {name=l214 lab=out_b}
 C {lab_pin.sym} 1420 -420 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 1420 -450 0 0 {name=l216 lab=vss}
-T {0.5 um NMOS and 1 um PMOS, a light load
-on the regenerating nodes} 1460 -520 0 0 0.2 0.2 {}
+T {1 um NMOS and 0.6 um PMOS: the trip point
+sits just above the level where both outputs
+pause before regenerating, so set falls early} 1460 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=Mlpa1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l217 lab=vdda}
 C {lab_pin.sym} 1180 -300 0 0 {name=l218 lab=set_b}
