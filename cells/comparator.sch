@@ -44,8 +44,8 @@ C {lab_pin.sym} -180 -320 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} -180 -350 0 0 {name=l16 lab=vss}
 T {clk sits next to the output so its edge,
 not cmpen, times the decision.
-4 um stacked NMOS and 3 um PMOS: the tail
-turns on about 15 ps sooner at cold} -140 -470 0 0 0.2 0.2 {}
+4 um stacked NMOS and 3 um PMOS take
+about 15 ps off the decision at cold} -140 -470 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 PMOS-input StrongARM
 ------------------------------------------------------------} 240 -780 0 0 0.3 0.3 {}
