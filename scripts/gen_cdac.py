@@ -34,6 +34,11 @@ DRIVER = (0.42, 0.42)
 DRIVER_NMOS_LENGTH = 0.2       # um
 ASSIST = 0.15                  # PMOS, n-side pull-down
 
+# bits of at most this weight take plain inverter chains, sized per unit
+PLAIN_UNITS = 8
+PLAIN_INPUT = (0.09, 0.18)
+PLAIN_MIDDLE = (0.07, 0.14)
+
 MIN_WIDTH = 0.15
 FINGER = 2.0                   # um, widest finger
 
@@ -146,6 +151,24 @@ class Sheet:
         self.label(x, y + 30, bottom)
 
 
+def plain_bit(sheet, bit, units, x):
+    """Input and middle inverters, then one driver per side, at a fan-out of about 4."""
+    sheet.inverter(f"dp{bit}", x, -860, DRIVER, units, f"code{bit}_d", f"bottom_p{bit}",
+                   "vrefp", "vrefn", n_length=DRIVER_NMOS_LENGTH)
+    sheet.text(f"driver {pair(DRIVER, units)}", x + 40, -720, 0.2)
+    sheet.inverter(f"i{bit}", x, -380, PLAIN_INPUT, units, f"code{bit}", f"code{bit}_b")
+    sheet.text(f"input {pair(PLAIN_INPUT, units)}", x + 40, -240, 0.2)
+    sheet.inverter(f"m{bit}", x, -140, PLAIN_MIDDLE, units, f"code{bit}_b", f"code{bit}_d")
+    sheet.text(f"middle {pair(PLAIN_MIDDLE, units)}", x + 40, 0, 0.2)
+    sheet.inverter(f"dn{bit}", x, 340, DRIVER, units, f"code{bit}_b", f"bottom_n{bit}",
+                   "vrefp", "vrefn", n_length=DRIVER_NMOS_LENGTH)
+    sheet.text(f"driver {pair(DRIVER, units)}", x + 40, 480, 0.2)
+    if units == PLAIN_UNITS:
+        sheet.text(f"bits of {PLAIN_UNITS} units and less move at most 15 LSB together and settle\n"
+                   "well ahead of the MSB, so they take plain chains and one driver\n"
+                   "gate per side, which saves nine devices a bit in every run", x - 100, -560, 0.2)
+
+
 def build():
     sheet = Sheet()
     rule = "-" * 60
@@ -177,6 +200,10 @@ def build():
         # p side, code 1 puts the bottom plate on vrefn
         sheet.mim(f"Cp{bit}", x + 120, -960, w, l, "top_p", f"bottom_p{bit}")
         sheet.text(f"{w:g} x {l:g} um, within {abs(error):.4f} unit", x + 140, -1010, 0.2)
+        if units <= PLAIN_UNITS:
+            plain_bit(sheet, bit, units, x)
+            sheet.mim(f"Cn{bit}", x + 120, 620, w, l, "top_n", f"bottom_n{bit}")
+            continue
         sheet.inverter(f"dp{bit}", x, -860, DRIVER, units, f"gate_pp{bit}", f"bottom_p{bit}",
                        "vrefp", "vrefn", a_n=f"gate_pn{bit}", n_length=DRIVER_NMOS_LENGTH)
         sheet.text(f"driver {pair(DRIVER, units)}", x + 40, -720, 0.2)
