@@ -20,7 +20,7 @@ rinn  inn_src  inn  50
 vrst  rst_src  0  pwl(0 0 3n 0 3.05n {vddd})
 vpd   pd_src   0  {vddd}
 
-.options method=trap xtrtol=7 reltol=1e-3
+.options method=trap xtrtol=7 xmu=0.49 reltol=1e-3
 
 * ----------------------------------------------------------------------------
 * Run

@@ -23,8 +23,9 @@ vrst  rst_src  0  pwl(0 0 3n 0 3.05n {vddd})
 vpd   pd_src   0  0
 
 * ngspice drops trtol to 1 for a circuit with XSPICE devices, and xtrtol
-* puts it back to 7. Trap takes about a fifth fewer points than gear.
-.options method=trap xtrtol=7 reltol=1e-3
+* puts it back to 7. Trap takes about a fifth fewer points than gear, and
+* xmu 0.49 damps its ringing, which stopped a run with "timestep too small".
+.options method=trap xtrtol=7 xmu=0.49 reltol=1e-3
 
 * ----------------------------------------------------------------------------
 * Run
@@ -35,7 +36,7 @@ vpd   pd_src   0  0
 set wr_singlescale
 set wr_vecnames
 save v(valid) v(chan) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdda) v(vrefp) v(vrefn) i(vvdda) i(vrefp) i(vrefn)
-tran 1n 922n
+tran 100p 922n
 
 * power into the macro over the 64 recorded samples (800 ns)
 let p_supply = -v(vdda)*i(vvdda) - v(vrefp)*i(vrefp) - v(vrefn)*i(vrefn)

@@ -29,7 +29,7 @@ vrst  rst_src  0  pwl(0 0 3n 0 3.05n {vddd})
 vpd   pd_src   0  pwl(0 {pd_level*vddd} {t_pd_off} {pd_level*vddd}
 +                      {t_pd_off + 50p} 0)
 
-.options method=trap xtrtol=7 reltol=1e-3
+.options method=trap xtrtol=7 xmu=0.49 reltol=1e-3
 
 * ----------------------------------------------------------------------------
 * Run
@@ -42,13 +42,13 @@ vpd   pd_src   0  pwl(0 {pd_level*vddd} {t_pd_off} {pd_level*vddd}
 set wr_singlescale
 set wr_vecnames
 save v(valid) v(chan) v(clks) v(pd_src) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 1n 117n
+tran 100p 117n
 wrdata wake_pd.dat v(valid) v(chan) v(clks) v(pd_src) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 rusage time
 
 alterparam pd_level = 0
 reset
-tran 1n 117n
+tran 100p 117n
 wrdata wake_ref.dat v(valid) v(chan) v(clks) v(pd_src) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 rusage time
 .endc

@@ -243,6 +243,8 @@ worked in this landing, each with the run that covers it.
    * - 5
      - The comparator's minimum-length input pair gave up to 7.1 LSB of
        channel offset, half the code range left above a -1 dBFS tone.
-     - OFFSET_STATE
-     - OFFSET_FIX
+     - improved, open at fast
+     - The offset bench prints each seed's offset. Input pair 12/0.26 um
+       and longer latch devices halve the sigma (failure note 14). At
+       fast one seed still reads 4.19 LSB.
      - OFFSET_CI

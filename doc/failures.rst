@@ -179,12 +179,13 @@ Cause
    the solver nor a larger maximum step alone helps much.
 
 Fix
-   ``.options method=trap xtrtol=7`` in the whole-converter decks and a
-   1 ns maximum step, with the 1 ps bridge edges kept. The same typical
-   run of the landed netlists under each setting is compared in the table
-   below. Words are compared at the same sampling instants, and the last
-   row's SNDR is over the 64 instants of its own record, on which the gear
-   run reads 49.79 dB as well.
+   ``.options method=trap xtrtol=7 xmu=0.49`` in the whole-converter
+   decks, with the 1 ps bridge edges and the 0.1 ns maximum step kept. The
+   same typical run of the landed netlists under each setting is compared
+   in the table below. Words are compared at the same sampling instants,
+   and the SNDR of the last two rows is over the 64 instants of their own
+   record (one instant earlier, from the wake count of note 10), on which
+   the gear run reads 49.79 dB as well.
 
    .. list-table::
       :header-rows: 1
@@ -209,11 +210,17 @@ Fix
         - 656 s
         - 49.90 dB
         - 4 of 68, by 1 LSB
-      * - trap, xtrtol 7, 1 ps edges, 1 ns maximum step (taken)
+      * - trap, xtrtol 7, 1 ps edges, 1 ns maximum step
         - 30,412
         - 571 s
         - 49.22 dB
         - 4 of 67, by 1 LSB
+      * - trap, xtrtol 7, xmu 0.49, 1 ps edges, 0.1 ns maximum step
+          (taken)
+        -
+        - 564 s
+        - 48.91 dB
+        - 7 of 67, by 1 LSB
 
    The runs shared eight cores with six to ten other runs, so their times
    compare only roughly. An ideal 8-bit quantiser at -1 dBFS reads 47.8 to
@@ -223,7 +230,11 @@ Fix
    1 ns step the fast corner stopped at 861 ns with "timestep too small",
    while 1 ps edges with the 1 ns step (30,959 points, 810 s) and 10 ps
    edges with the 0.1 ns step ran through there. Gear with xtrtol 7 took
-   39,372 points at the fast corner.
+   39,372 points at the fast corner. Once the CDAC and comparator of notes
+   12 and 14 were in, the 1 ns step stopped the typical run at 199 ns with
+   "timestep too small" too, while xmu 0.49 (trap damped slightly towards
+   backward Euler) and the 0.1 ns step each ran past it, so both are
+   taken.
 
 Run
    ``signoff sim`` of adc_sine at typ with each setting (the last one with
@@ -385,3 +396,90 @@ Fix
 Run
    ``signoff sim signoff/athwart.toml cdac_settle --corner cold`` with
    each capacitor.
+
+14. Comparator offset of up to 7 LSB
+====================================
+
+Symptom
+   In the first CI run a channel's offset before trim reached 7.1 LSB on
+   one mismatch seed, over half of the 13 LSB left above a -1 dBFS tone.
+   The new offset bench read a sigma of 12.0 mV (2.99 LSB) over eight
+   seeds at typ, and up to 32.7 mV at fast.
+
+Cause
+   The input pair was of minimum length. The kit gives every instance a
+   length sigma of 2 nm whatever its size, so at 0.13 um the length term
+   dominates: 2 nm on one input device moved the offset by 4.45 mV. The
+   cross-coupled PMOS reach the input at a gain of 0.55, because the input
+   pair has a gain of only about 2 before they conduct, and the
+   cross-coupled NMOS at 0.19 to 0.24. These sensitivities were found by
+   deterministic length and gate-voltage steps at typ, because ``mm_ok=0``
+   on one instance shifts the draws of every later one.
+
+Fix
+   Input pair 12/0.26 um, cross-coupled PMOS 4/0.15 um and NMOS 2/0.26 um,
+   faster output inverters and clock gate. The sigma over the same eight
+   seeds fell to 6.26 mV (1.58 LSB), largest 2.45 LSB, and the decision at
+   2 mV takes 0.37 ns (fast) to 0.95 ns (cold). The input capacitance
+   rose from 7.5 to 14.2 fF per plate. Sizings that missed the cold
+   decision time on the way: the input pair at 8/0.26 um alone (1.051 ns),
+   with cross-coupled PMOS at 0.18 um (1.177 ns), a 16 um or 4 um tail
+   (1.062 and 1.092 ns), 6 um cross-coupled NMOS (1.125 ns) and a larger
+   NAND latch (1.18 ns). At fast the offset is about twice that at typ
+   (4.19 LSB on one seed), because the larger overdrive lowers the input
+   pair's gain ahead of the latch. That stays open, and the own row
+   comparator_offset holds 3 LSB at typ only.
+
+Run
+   ``signoff sim signoff/athwart.toml comparator_offset --corner typ
+   --samples 8`` before and after, ``--samples 2`` at cold and fast, and
+   the comparator bench at every corner and crossed corner.
+
+15. Offset bench reading the offset of held plates
+==================================================
+
+Symptom
+   With the top plates held by the ramp's switches during the decision,
+   the bench read +0.4 mV of offset without mismatch, turning to -0.4 mV
+   with code 0111_1111.
+
+Cause
+   The comparator's kickback meets a CDAC whose bottom plates sit on
+   unlike NMOS and PMOS drivers, so the offset depends on the code. In the
+   converter the plates float during the decision and see the kickback.
+
+Fix
+   The switches copy the ramp onto the plates in the clk-low half only,
+   and the plates float from 0.33 ns before each rising edge.
+
+Run
+   A deck of the offset bench with and without the floating plates, no
+   mismatch, at typ.
+
+16. Near-full-scale DC input read at half its value at the cold corner
+======================================================================
+
+Symptom
+   adc_wake at cold read code 179 to 182 for the 0.85 V input in both
+   runs, against 238 at every other corner, after the stress changes of
+   note 6. adc_sine and the sampler bench, both on a sine, still passed at
+   cold.
+
+Cause
+   The slave pair's Mpull, which holds the boost capacitor's pass PMOS on
+   while a slave tracks, had been removed against the stress of the gate
+   discharge. With the input held near full scale, nothing pulled the pass
+   gate down once the bottom plate had risen, so the shared boost gate
+   stayed short of its full value at the slow, cold corner. A sine
+   resets that node on every low swing, which is why only a DC input
+   showed it.
+
+Fix
+   The slave pair's Mpull is back at 1 um, with Mpull_up at 0.5 um and
+   Mpass_off at 2 um as before. The master switch keeps its own changes.
+
+Run
+   ``signoff sim`` of adc_wake at cold with one cell at a time swapped for
+   its earlier netlist: new master with the earlier slave pair read 238,
+   the earlier master with the new slave pair 179 to 182. With the slave
+   pair mended, 238 in both runs.
