@@ -224,7 +224,7 @@ worked in this landing, each with the run that covers it.
      - sampler_stress (1.32 V) was unmet at 1.37 to 1.48 V.
      - open, out of reach
      - Three attempts (failure note 6). The kept design meets the row at
-       slow and cold and reads 1.413 V at fast. The bound equals the
+       slow and cold and reads 1.418 V at fast. The bound equals the
        highest supply, and the port buffers overshoot to 1.37 V there.
      - STRESS_CI
    * - 3

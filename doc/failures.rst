@@ -142,12 +142,11 @@ Fix
       and a 0.5 um Mupper_off left the upper gate near the boost level
       (1.74 V on Mgap_cut_a_p at slow). Undone.
 
-   The design kept from these reads 1.244 V (slow), 1.316 V (cold),
-   1.329 V (typ) and 1.413 V (fast), and 1.41 to 1.47 V at the crossed
-   corners with a 1.32 V supply, with THD of -61.2 to -69.8 dBc and an
-   image of -73.5 dBc at slow (two seeds). The sampling edge is 30 to 60 ps
-   later than before (149 ps from clks to the gate at typ), because the
-   wider relief drain loads the gate.
+   The design kept from these, with the slave pair's Mpull restored
+   (note 16), reads 1.245 V (slow), 1.315 V (cold), 1.332 V (typ) and
+   1.418 V (fast), with THD of -63.2 to -73.1 dBc. The sampling edge is
+   30 to 60 ps later than before (149 ps from clks to the gate at typ),
+   because the wider relief drain loads the gate.
 
    The row stays open, with the analysis that follows. Its bound equals
    the highest supply. At the fast corner the kit buffers that drive the
