@@ -180,7 +180,9 @@ network and stand on the pending list with it.
        shorter adc_wake and adc_pd runs, and faults aimed at short
        benches. The README's run table gives the CPU minutes of every run
        and their sum.
-     - RUN_TABLE_CI
+     - README run table from the CI run of 2026-12-20: adc_sine 13.9 to
+       16.7 CPU-minutes a run, 327 in all (455 before). Still over the
+       budget, on the pending list as run_cost.
    * - 12
      - ``.ic`` on inner sampler nets from the harness would not reach the
        extracted netlist, so every adc_wake run would be void.
@@ -188,7 +190,9 @@ network and stand on the pending list with it.
      - adc_wake starts the woken run in power-down from reset and sets no
        ``.ic``, because every channel shares and re-tracks before the
        fourth instant.
-     - WAKE_CI
+     - adc_wake in the CI run of 2026-12-20, no ``.ic``: 0 LSB and the
+       fourth instant first valid at every corner, 1.6 to 2.2 CPU-minutes
+       a run.
    * - 13
      - The kit's flip-flops, the inverted clock and the tree make the clk
        pin to DAC code path about 0.6 ns at slow, not the 0.3 ns simulated.
@@ -196,7 +200,9 @@ network and stand on the pending list with it.
      - The co-simulation takes the Liberty sum per supply (0.63, 0.41 and
        0.27 ns), the CDAC settles within what remains, and the own row
        cdac_settling is 0.46 ns. The flow will constrain the same path.
-     - CDAC_CI; pending key seq_flow_loop for the flow.
+     - CI run of 2026-12-20 with the Liberty delays: cdac_settle 0.23 to
+       0.44 ns, adc_sine 48.2 to 49.8 dB at every corner and seed. Pending
+       key seq_flow_loop for the flow.
 
 5. Cases of the review of the first landing
 ===========================================
@@ -219,27 +225,32 @@ worked in this landing, each with the run that covers it.
      - fixed
      - Settings of failure note 7, recorded word by word against the
        landed ones. adc_wake ends both runs at the fourth instant's word.
-     - RUN_TABLE_CI
+     - Note 7 of doc/failures.rst (564 s against 1,587 s, no word moved by
+       more than 1 LSB) and the README run table. Still over 12
+       CPU-minutes a run in CI (run_cost on the pending list).
    * - 2
      - sampler_stress (1.32 V) was unmet at 1.37 to 1.48 V.
      - open, out of reach
      - Three attempts (failure note 6). The kept design meets the row at
        slow and cold and reads 1.418 V at fast. The bound equals the
        highest supply, and the port buffers overshoot to 1.37 V there.
-     - STRESS_CI
+     - sampler in the CI run of 2026-12-20: 1.245 V (slow) to 1.418 V
+       (fast); sampler_stress on the pending list.
    * - 3
      - A release 0.7 ns before an instant gave first_valid_instant = 5.
      - fixed
      - The count starts at the clk edge that first samples the release
        (failure note 10).
-     - WAKE_CI; ``make wake-sweep``, first_valid_instant 4 and 0 LSB at
+     - adc_wake in the CI run of 2026-12-20 at the worst phase;
+       ``make wake-sweep``, first_valid_instant 4 and 0 LSB at
        all five phases (doc/corner_runs.rst).
    * - 4
      - The DAC update path was simulated faster than the kit's gates allow.
      - fixed
      - Liberty-based sequencer delays and a faster CDAC (failure notes 11
        and 12).
-     - CDAC_CI
+     - CI run of 2026-12-20: cdac_settling 0.23 to 0.44 ns (row 0.46 ns),
+       sndr_corners 48.2 dB worst.
    * - 5
      - The comparator's minimum-length input pair gave up to 7.1 LSB of
        channel offset, half the code range left above a -1 dBFS tone.
@@ -247,4 +258,6 @@ worked in this landing, each with the run that covers it.
      - The offset bench prints each seed's offset. Input pair 12/0.26 um
        and longer latch devices halve the sigma (failure note 14). At
        fast one seed still reads 4.19 LSB.
-     - OFFSET_CI
+     - comparator_offset in the CI run of 2026-12-20: 1.46 LSB worst of 8
+       seeds at typ. Channel offsets in adc_sine up to 2.8 LSB (fast,
+       seed 1), against 7.1 LSB before.

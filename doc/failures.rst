@@ -338,8 +338,8 @@ Fix
 Run
    ``signoff sim signoff/athwart.toml adc_sine --corner slow --samples 0``
    with the landed CDAC and 0.63 ns: 47.3 dB (47.5 to 49.4 dB with 0.30 ns
-   in the landed CI run), the code reaching the CDAC about 0.47 ns before
-   the next rising clk edge.
+   in the landed CI run). With the output buffer the code then reaches the
+   CDAC about 0.46 ns before the next rising clk edge (note 12).
 
 12. CDAC settling over the window that the sequencer leaves
 ===========================================================

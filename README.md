@@ -31,13 +31,28 @@ Sections II and III).
 ## 1. Results
 
 The figures below come from the CI run of `signoff run signoff/athwart.toml`
-on @CIDATE@, on transistors, with the leaf cells simulated from their
+on 2026-12-20, on transistors, with the leaf cells simulated from their
 schematics (no layout yet, see `signoff/pending`). "Seeds" are signoff's
 fixed mismatch samples of each corner.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-@RESULTS@
+| SNDR, 64-sample sine, offsets subtracted (sndr_typ) | at least 44 dB | 48.9 dB | typ | transistors, schematic |
+| SNDR at every corner, two seeds (sndr_corners) | at least 40 dB | 48.2 dB worst (typ, seed 1), 48.2 to 49.8 dB | typ, slow, cold, fast | transistors, schematic |
+| channel offset before trim, A and B | reported | 0.00 and 0.00 LSB, up to 2.8 LSB on a seed (fast) | all four | transistors, schematic |
+| analog power, vdda, vrefp and vrefn (analog_power) | at most 2 mW | 0.388 mW | typ | transistors, schematic |
+| fourth sample after power-down release (wake_error) | at most 1 LSB | 0 LSB (codes 238 to 240 at 0.85 V) | all four | transistors, schematic |
+| first valid word after release, worst release phase (wake_first_valid, own row) | 4th instant | 4th | all four | transistors, schematic |
+| power-down current of the analog blocks (pd_current) | at most 5 uA | 2.15 uA | fast | transistors, schematic |
+| sampling THD at the top plates (sampling_thd) | at most -52 dBc | -63.2 dBc worst (cold), -73.1 at typ | all four | schematic |
+| image spur, slave_a 50 ps late, 8 seeds (image_spur) | at most -50 dBc (stretch -58) | -69.7 dBc worst of 8 seeds | slow | schematic |
+| bootstrap device stress (sampler_stress, own row) | at most 1.32 V | 1.418 V (fast), 1.332 V (typ), not met; 1.245 V (slow), 1.315 V (cold) | all four | schematic |
+| comparator decision at 2 mV (comparator_decision, own row) | at most 1.25 ns | 0.36 (fast) to 0.88 ns (cold) | all four | schematic |
+| decisions lost in reset or of wrong sign (own rows) | 0 | 0 and 0 | all four | schematic |
+| comparator offset, 8 seeds (comparator_offset, own row) | at most 3 LSB | 1.46 LSB worst | typ | schematic |
+| CDAC settling to 0.25 LSB (cdac_settling, own row) | at most 0.46 ns | 0.23 (fast) to 0.44 ns (cold) | all four | schematic |
+| model against transistors (model_agreement) | within 1.5 dB | not built | typ | |
+| sequencer bench, reset test, route, setup, hold (seq_*) | 0 failures, 0 unknowns, 0 violations, slack 0 | not built | | |
 
 The sampling THD and image rows are specified on the extracted sampling
 network. Their figures here are from the schematic, and the rows stay open
@@ -60,9 +75,25 @@ read off.
 
 | bench | runs | CPU-min per run | CPU-min |
 |---|---|---|---|
-@RUNTABLE@
+| adc_sine | 9 | 13.9 to 16.7 (16.6 at typ) | 139.6 |
+| sampler | 12 | 12.4 to 13.9 | 154.3 |
+| comparator_offset | 8 | 1.7 to 2.1 | 15.6 |
+| adc_wake (two transients) | 4 | 1.6 to 2.2 | 7.4 |
+| comparator | 4 | 1.5 to 2.1 | 7.2 |
+| cdac_settle | 4 | 0.4 to 0.5 | 1.7 |
+| adc_pd | 1 | 0.6 | 0.6 |
+| planted fault (adc_pd at fast) | 1 | 0.6 | 0.6 |
+| total | 43 | | 327 |
 
-The CI run took @CIWALL@ minutes on 8 cores, build and tests included.
+The CI run took 45 minutes on 8 cores, 44 of them in the benches, against
+455 CPU-minutes and 62 minutes for the first landing's CI. Each
+whole-converter run is still over its budget of 12 CPU-minutes, and the sum
+is over 220, so both stand on the pending list (run_cost). The figures
+depend on what shares the machine. With the other benches of the block
+runs beside it, the same typical adc_sine run took 12.4 CPU-minutes and a
+sampler run 9.3 to 10.6, while in CI eight adc_sine or sampler runs ran at
+once. A 2-core machine would need between about 120 and 165 minutes, so
+CI may not finish there within its 120 minutes.
 
 ## 3. Quick start
 
@@ -139,8 +170,8 @@ The source tree is laid out as follows.
 
 ## 7. Notes
 
-The whole-converter decks use the trapezoidal method with `xtrtol=7`, a
-1 ns maximum step and 1 ps bridge edges. Failure note 7 in
+The whole-converter decks use the trapezoidal method with `xtrtol=7` and
+`xmu=0.49`, a 0.1 ns maximum step and 1 ps bridge edges. Failure note 7 in
 `doc/failures.rst` records that they change no word by more than 1 LSB
 against the gear run that the first landing used.
 
