@@ -85,8 +85,9 @@ read off.
 | planted fault (adc_pd at fast) | 1 | 0.6 | 0.6 |
 | total | 43 | | 327 |
 
-The CI run took 45 minutes on 8 cores, 44 of them in the benches, against
-455 CPU-minutes and 62 minutes for the first landing's CI. Each
+The total is 327 CPU-minutes, and the CI run took 45 minutes on 8 cores,
+44 of them in the benches, against 455 CPU-minutes and 62 minutes for the
+first landing's CI. Each
 whole-converter run is still over its budget of 12 CPU-minutes, and the sum
 is over 220, so both stand on the pending list (run_cost). The figures
 depend on what shares the machine. With the other benches of the block
