@@ -87,7 +87,9 @@ read off.
 
 The total is 327 CPU-minutes, and the CI run took 45 minutes on 8 cores,
 44 of them in the benches, against 455 CPU-minutes and 62 minutes for the
-first landing's CI. Each
+first landing's CI. A second CI run of the same revision, with every figure
+of section 1 the same, took 284 CPU-minutes (adc_sine 11.4 to 14.4) and
+38 minutes in the benches. Each
 whole-converter run is still over its budget of 12 CPU-minutes, and the sum
 is over 220, so both stand on the pending list (run_cost). The figures
 depend on what shares the machine. With the other benches of the block
