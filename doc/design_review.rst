@@ -134,12 +134,11 @@ run for it and its state.
        sequencer to the CDAC. Settling needs 0.9 ns of the 1.25 ns after the
        falling clk edge, so clk pin to DAC code must stay within 0.35 ns at
        the slow corner, tree, flip-flop and buffer included.
-     - held, open
-     - The co-simulation gives the sequencer 0.30 ns of output delay at
-       1.08 V (slow, cold) and 0.25 ns elsewhere, and a kit buffer follows,
-       so the converter is simulated at the edge of the budget. The flow,
-       with cmp arrival and the 0.35 ns clk-to-DAC bound at the slow corner,
-       is not built yet.
+     - superseded, open
+     - The delay and bound of this case were replaced by the Liberty sums
+       of finding 13 in section 4 (0.63 ns at slow), against which the
+       CDAC now settles in 0.44 ns. The flow, with cmp arrival and that
+       bound at the slow corner, is not built yet.
      - cdac_settle in CI: 0.74 ns at slow, 0.76 ns at cold (own row
        cdac_settling, 0.9 ns); adc_sine at slow and cold 47.5 to 49.4 dB;
        pending key seq_flow_loop.
