@@ -94,7 +94,8 @@ run that covers each.
        resets high, every slave, share and cmpen low and both codes at mid
        code.
      - adc_pd at fast in CI: 0.96 uA (pd_current, limit 5 uA). The planted
-       fault that leaves the master's clock ungated reads 39.9 uA.
+       fault of finding 10, whose comparator clock gate ignores cmpen,
+       reads 201.3 uA.
    * - 9
      - Counting the fourth sample in output words lets any wake latency
        pass.
@@ -157,9 +158,9 @@ run for it and its state.
 ========================================
 
 The changes after the first landing were read once more before any of
-them was built. Its findings 11 to 13 are covered in this landing, each as
-listed in the table below. Findings 10 and 14 belong to the drawn sampling
-network and stand on the pending list with it.
+them was built. Its findings 10 to 13 are covered, each as listed in the
+table below. Finding 14 belongs to the drawn sampling network and stands on
+the pending list with it.
 
 .. list-table::
    :header-rows: 1
@@ -170,6 +171,17 @@ network and stand on the pending list with it.
      - Severity
      - Fix
      - Test or run, figure
+   * - 10
+     - Once the sampler is simulated from its layout, the planted
+       power-down fault in master_switch.sch no longer changes what is
+       simulated, so pd_current would pass with the fault in place.
+     - blocking
+     - The fault patches the comparator, which stays a schematic. Its
+       clock gate takes vdda in place of cmpen (Mgp2 and Mgn2), so both
+       StrongARMs fire on every clk edge in power-down.
+     - ``signoff sim signoff/athwart.toml adc_pd --corner fast --samples 0``
+       on 2026-12-20, in a copy with the patch and without it: 201.3 uA
+       against 2.15 uA (pd_current, limit 5 uA).
    * - 11
      - The budget counted adc_sine at 10 CPU-minutes where the measured run
        took 12.9, and a fault on a bench with a transistor run would add
