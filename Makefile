@@ -11,16 +11,18 @@ CELLS      := master_switch slave_pair cdac comparator
 NETLISTS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL        := rtl/athwart_seq_cosim.v rtl/athwart_seq.sv rtl/athwart_sar.sv
 COSIM      := $(BUILD)/cosim/athwart_seq_cosim.so
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS    := $(BUILD)/gds/sampler.gds
 
-.PHONY: all netlists cosim test check demo crossed wake-sweep clean
+.PHONY: all netlists layouts cosim test check demo crossed wake-sweep clean
 
-all: netlists cosim
+all: netlists layouts cosim
 
 # ----------------------------------------------------------------------------
 # Leaf cell netlists from the xschem schematics
 # ----------------------------------------------------------------------------
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/netlist/sampler.spice
 
 # xschem exits non-zero on an unconnected pin, so any status stops the build
 $(BUILD)/netlist/%.spice: cells/%.sch
@@ -28,6 +30,22 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
+
+# the drawn sampler is one leaf: its level and both children in one file
+$(BUILD)/netlist/sampler.spice: spice/sampler.spice $(BUILD)/netlist/master_switch.spice $(BUILD)/netlist/slave_pair.spice
+	cat $^ > $@
+
+# ----------------------------------------------------------------------------
+# Layout, drawn by Magic from the kit's device generators
+# ----------------------------------------------------------------------------
+
+layouts: $(LAYOUTS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D) && rm -f $@
+	cd $(@D) && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath $<) < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Sequencer for d_cosim, compiled by Verilator

@@ -89,6 +89,27 @@ def devices(root):
     return found
 
 
+def flat_name(name):
+    """The extracted sampler's name of an inner node: v(xdut.x1.n) is v(xdut.x1_n)."""
+    if not name.startswith("v(xdut.") or not name.endswith(")"):
+        return name
+    inner = name[len("v(xdut."):-1]
+    return f"v(xdut.{inner.replace('.', '_')})"
+
+
+def resolve(found, nodes):
+    """Terminal names as written, schematic or extracted, whichever is there."""
+    resolved = []
+    for device in found:
+        terminals = []
+        for node in device[1:]:
+            if isinstance(node, str) and node not in nodes and flat_name(node) in nodes:
+                node = flat_name(node)
+            terminals.append(node)
+        resolved.append((device[0], *terminals))
+    return resolved
+
+
 # ============================================================================
 # Figures
 # ============================================================================
@@ -117,7 +138,7 @@ def main():
     image = spectrum.image_dbc(x, SIGNAL_BIN, IMAGE_BIN)
 
     nodes = waves.read_wrdata(run / "sampler_stress.dat")
-    volts, device, pair = stress.max_stress(nodes, devices(root))
+    volts, device, pair = stress.max_stress(nodes, resolve(devices(root), nodes))
 
     print(f"largest stress: {device}, v{pair}")
     print(f"thd_db = {thd:.2f}")

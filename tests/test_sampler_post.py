@@ -34,3 +34,19 @@ def test_post_fails_without_data(tmp_path):
                             env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode != 0
     assert "thd_db" not in result.stdout
+
+
+def test_flat_name_of_extracted_node():
+    assert sampler_post.flat_name("v(xdut.xslaves.gate_a_p)") == "v(xdut.xslaves_gate_a_p)"
+    assert sampler_post.flat_name("v(xdut.mp)") == "v(xdut.mp)"
+    assert sampler_post.flat_name("v(inp)") == "v(inp)"
+
+
+def test_resolve_takes_whichever_name_is_written():
+    found = [("xdut.xmaster.xm1", "v(xdut.xmaster.a)", "v(clks)", 0.0)]
+    extracted = {"v(xdut.xmaster_a)": [1.0], "v(clks)": [0.0]}
+    schematic = {"v(xdut.xmaster.a)": [1.0], "v(clks)": [0.0]}
+    assert sampler_post.resolve(found, extracted)[0][1] == "v(xdut.xmaster_a)"
+    assert sampler_post.resolve(found, schematic)[0][1] == "v(xdut.xmaster.a)"
+    # a node in neither form stays as written, so max_stress reports it missing
+    assert sampler_post.resolve(found, {"v(clks)": [0.0]})[0][1] == "v(xdut.xmaster.a)"

@@ -1,0 +1,719 @@
+# ----------------------------------------------------------------------------
+# sampler.tcl  drawn sampling network, Magic script
+# ----------------------------------------------------------------------------
+#
+# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sampler.tcl
+#
+# Two device rows face one routing channel. The p half sits in the top row and
+# the n half is its mirror image in the bottom row; the control logic sits in
+# the bottom row at both ends. Every terminal rises straight into the channel
+# (S/D on Metal4, gates and bodies on Metal2) and lands on its net's Metal3
+# track. The capacitors sit beyond each row on Metal5 and TopMetal1 and drop
+# on Metal5 columns.
+
+set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/gds"}]
+file mkdir $out_dir
+
+# ============================================================================
+# Geometry
+# ============================================================================
+
+set pitch      0.51   ;# finger pitch at L 0.13 um
+set track      0.50   ;# Metal3 track pitch
+set half_wire  0.13
+set gap_nn     0.40   ;# between device outlines
+set gap_np     0.60
+set gap_pp     1.85   ;# NWell of different nets (NW.b1 1.8 um)
+set hold_unit  13.43  ;# two units keep 545.7 fF, as the one 19.02 um square
+
+proc on_grid {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+proc cut {layer x y size} {
+    set h [expr {$size / 2.0}]
+    lappend ::cuts [list $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+# ============================================================================
+# Devices: name type w nf strips gates body
+# ============================================================================
+
+# Mirror a p-half net onto the n half; shared nets stay.
+proc twin {net} {
+    switch -- $net {
+        inp { return inn }
+        mp  { return mn }
+    }
+    if {[string match *_p $net]} { return "[string range $net 0 end-2]_n" }
+    return $net
+}
+
+# Total width W in nf fingers. Strips alternate drain and source; every
+# finger takes the one gate.
+proc plain {width nf d g s b} {
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strips [expr {$k % 2 ? $s : $d}]
+    }
+    return [list [expr {$width / double($nf)}] $nf $strips [list $g] $b]
+}
+
+set devices {}
+set cursor 0.0
+
+# Guard rings of 0.3 um devices stand 0.24 um further out, to give the
+# drain and source Metal1 its minimum area.
+proc wide_ring {w} { return [expr {$w < 0.5}] }
+
+proc outline {type w nf} {
+    set core [expr {$nf * $::pitch / 2.0 + 0.24 * [wide_ring $w]}]
+    return [expr {$type eq "p" ? $core + 0.97 : $core + 0.69}]
+}
+
+proc advance {type w nf} {
+    global cursor last_type
+    set half [outline $type $w $nf]
+    if {![info exists last_type]} {
+        set x $half
+    } else {
+        if {$type eq "p" && $last_type eq "p"} {
+            set gap $::gap_pp
+        } elseif {$type ne $last_type} {
+            set gap $::gap_np
+        } else {
+            set gap $::gap_nn
+        }
+        set x [expr {$cursor + $gap + $half}]
+    }
+    set cursor [expr {$x + $half}]
+    set last_type $type
+    return $x
+}
+
+# A device of the p half and its mirror image of the n half
+proc pair {name type args} {
+    lassign $args w nf strips gates body
+    set x [advance $type $w $nf]
+    lappend ::devices [list ${name}_p $type $w $nf $strips $gates $body top $x]
+    set tstrips {}; foreach n $strips { lappend tstrips [twin $n] }
+    set tgates {};  foreach n $gates  { lappend tgates [twin $n] }
+    lappend ::devices [list ${name}_n $type $w $nf $tstrips $tgates [twin $body] bottom $x]
+}
+
+# A device of the shared logic, bottom row only
+proc logic {name type args} {
+    lassign $args w nf strips gates body
+    set x [advance $type $w $nf]
+    lappend ::devices [list $name $type $w $nf $strips $gates $body bottom $x]
+}
+
+# ----------------------------------------------------------------------------
+# Master logic
+# ----------------------------------------------------------------------------
+
+logic m_enable_p   p {*}[plain 2   1 m_enable   pd_ana     vdda        vdda]
+logic m_enable_n   n {*}[plain 0.3 1 m_enable   pd_ana     vss         vss]
+logic hold_pa      p {*}[plain 3   1 hold       clks       vdda        vdda]
+logic hold_na      n {*}[plain 3   1 hold       clks       hold_stack  vss]
+logic hold_pb      p {*}[plain 3   1 hold       m_enable   vdda        vdda]
+logic hold_nb      n {*}[plain 3   1 hold_stack m_enable   vss         vss]
+logic track_p      p {*}[plain 2   1 track      hold       vdda        vdda]
+logic track_n      n {*}[plain 1   1 track      hold       vss         vss]
+logic m_delay_1_p  p {*}[plain 0.5 1 m_delay_1  track      vdda        vdda]
+logic m_delay_1_n  n {*}[plain 0.3 1 m_delay_1  track      vss         vss]
+logic m_delay_2_p  p {*}[plain 0.5 1 m_delay_2  m_delay_1  vdda        vdda]
+logic m_delay_2_n  n {*}[plain 0.3 1 m_delay_2  m_delay_1  vss         vss]
+logic m_delay_3_p  p {*}[plain 0.5 1 m_delay_3  m_delay_2  vdda        vdda]
+logic m_delay_3_n  n {*}[plain 1   1 m_delay_3  m_delay_2  vss         vss]
+logic m_delay_4_p  p {*}[plain 2   1 m_delay_4  m_delay_3  vdda        vdda]
+logic m_delay_4_n  n {*}[plain 0.5 1 m_delay_4  m_delay_3  vss         vss]
+logic late_pa      p {*}[plain 1   1 hold_late  m_delay_2  vdda        vdda]
+logic late_na      n {*}[plain 1   1 hold_late  m_delay_4  late_stack  vss]
+logic late_pb      p {*}[plain 1   1 hold_late  m_delay_4  vdda        vdda]
+logic late_nb      n {*}[plain 1   1 late_stack m_delay_2  vss         vss]
+
+# ----------------------------------------------------------------------------
+# Master switch, both polarities
+# ----------------------------------------------------------------------------
+
+set master_start $cursor
+pair m_switch      n {*}[plain 16  4  mp               m_gate_p   inp              vss]
+pair m_bottom_in   n {*}[plain 3   1  m_boost_bottom_p m_gate_p   inp              vss]
+pair m_bottom_gnd  n {*}[plain 3   1  m_boost_bottom_p hold_late  vss              vss]
+pair m_pull_kick   n {*}[plain 1   1  m_pull_p         track      m_boost_bottom_p vss]
+pair m_charge      p {*}[plain 2   1  m_boost_top_p    m_gate_p   vdda             m_boost_top_p]
+pair m_relief      n {*}[plain 40  10 m_gate_p         vdda       m_relief_p       vss]
+pair m_pass        p {*}[plain 6   2  m_gate_p         m_pull_p   m_boost_top_p    m_boost_top_p]
+pair m_discharge   n {*}[plain 4   1  m_relief_p       hold       vss              vss]
+pair m_pass_off    p {*}[plain 4   1  m_pull_p         m_gate_p   m_boost_top_p    m_boost_top_p]
+pair m_clamp       p {*}[plain 3   1  m_relief_p       hold       vdda             vdda]
+pair m_pull_up     p {*}[plain 0.5 1  m_pull_p         track      vdda             vdda]
+pair m_pull_fast   p {*}[plain 2   1  m_pull_p         clks       vdda             vdda]
+set master_end $cursor
+
+# ----------------------------------------------------------------------------
+# Slave section: channel A, its logic, the shared boost and its logic around
+# both slaves, then channel B's logic and channel B, so that A and B mirror
+# about the slaves and idle_a and idle_b reach the boost NAND alike
+# ----------------------------------------------------------------------------
+
+proc channel {c o} {
+    # outer end first; the cross-coupled gap_cut and the share switches sit
+    # next to the slaves, so gate and hold tracks stay short
+    set order {
+        clamp discharge lower_up gap_on lower_kick upper_off upper_on upper
+        relief lower_hold mid lower share_n share_p gap_cut
+    }
+    if {$c eq "b"} { set order [lreverse $order] }
+    foreach part $order {
+        switch -- $part {
+            relief     { pair ${part}_$c n {*}[plain 16  4 gate_${c}_p    vdda          relief_${c}_p   vss] }
+            upper_off  { pair ${part}_$c n {*}[plain 1   1 upper_${c}_p   stack_${c}_p  lower_${c}_p    vss] }
+            lower_kick { pair ${part}_$c n {*}[plain 1   1 lower_${c}_p   active_$c     s_boost_bottom_p vss] }
+            lower_hold { pair ${part}_$c n {*}[plain 1   1 lower_${c}_p   gate_${c}_p   s_boost_bottom_p vss] }
+            discharge  { pair ${part}_$c n {*}[plain 3   1 relief_${c}_p  idle_$c       vss             vss] }
+            upper      { pair ${part}_$c p {*}[plain 6   2 stack_${c}_p   upper_${c}_p  s_boost_top_p   s_boost_top_p] }
+            upper_on   { pair ${part}_$c p {*}[plain 1   1 upper_${c}_p   stack_${c}_p  s_boost_top_p   s_boost_top_p] }
+            gap_cut    { pair ${part}_$c p {*}[plain 0.5 1 upper_${c}_p   gate_${o}_p   gap_${c}_p      s_boost_top_p] }
+            lower      { pair ${part}_$c p {*}[plain 6   2 gate_${c}_p    lower_${c}_p  stack_${c}_p    stack_${c}_p] }
+            mid        { pair ${part}_$c p {*}[plain 1   1 stack_${c}_p   gate_${c}_p   vdda            stack_${c}_p] }
+            gap_on     { pair ${part}_$c p {*}[plain 1   1 gap_${c}_p     active_$c     vdda            vdda] }
+            lower_up   { pair ${part}_$c p {*}[plain 0.5 1 lower_${c}_p   active_$c     vdda            vdda] }
+            clamp      { pair ${part}_$c p {*}[plain 1.5 1 relief_${c}_p  idle_$c       vdda            vdda] }
+            share_n    { pair ${part}_$c n {*}[plain 32  8 hold_${c}_p    joined_$c     top_${c}_p      vss] }
+            share_p    { pair ${part}_$c p {*}[plain 32  8 top_${c}_p     apart_$c      hold_${c}_p     vdda] }
+        }
+    }
+}
+
+proc channel_logic {c} {
+    set gates {
+        idle_pa   p 2   1 idle_C         slave_C    vdda           vdda
+        idle_na   n 2   1 idle_C         slave_C    idle_C_stack   vss
+        idle_pb   p 2   1 idle_C         s_enable   vdda           vdda
+        idle_nb   n 2   1 idle_C_stack   s_enable   vss            vss
+        active_p  p 1   1 active_C       idle_C     vdda           vdda
+        active_n  n 0.5 1 active_C       idle_C     vss            vss
+        apart_pa  p 4   1 apart_C        share_C    vdda           vdda
+        apart_na  n 4   1 apart_C        share_C    apart_C_stack  vss
+        apart_pb  p 4   1 apart_C        s_enable   vdda           vdda
+        apart_nb  n 4   1 apart_C_stack  s_enable   vss            vss
+        joined_p  p 8   2 joined_C       apart_C    vdda           vdda
+        joined_n  n 4   1 joined_C       apart_C    vss            vss
+    }
+    set gates [string map [list _C _$c] $gates]
+    if {$c eq "a"} { set gates [lreverse_rows $gates 8] }
+    foreach {name type width nf d g s b} $gates {
+        logic ${name}_$c $type {*}[plain $width $nf $d $g $s $b]
+    }
+}
+
+# rows of a flat list in reverse order, for the mirrored side
+proc lreverse_rows {items size} {
+    set rows {}
+    for {set i [expr {[llength $items] - $size}]} {$i >= 0} {incr i -$size} {
+        lappend rows {*}[lrange $items $i [expr {$i + $size - 1}]]
+    }
+    return $rows
+}
+
+set slave_start $cursor
+channel a b
+channel_logic a
+
+# boost logic, left half: the NAND's idle_a inputs, rest and the first delays
+logic boost_pa       p {*}[plain 1   1 boost       idle_a     vdda         vdda]
+logic boost_na       n {*}[plain 1   1 boost       idle_a     boost_stack  vss]
+logic rest_p         p {*}[plain 1   1 rest        boost      vdda         vdda]
+logic rest_n         n {*}[plain 0.5 1 rest        boost      vss          vss]
+logic s_delay_1_p    p {*}[plain 0.5 1 s_delay_1   boost      vdda         vdda]
+logic s_delay_1_n    n {*}[plain 0.3 1 s_delay_1   boost      vss          vss]
+logic s_delay_2_p    p {*}[plain 0.5 1 s_delay_2   s_delay_1  vdda         vdda]
+logic s_delay_2_n    n {*}[plain 0.3 1 s_delay_2   s_delay_1  vss          vss]
+logic s_enable_p     p {*}[plain 2   1 s_enable    pd_ana     vdda         vdda]
+logic s_enable_n     n {*}[plain 0.3 1 s_enable    pd_ana     vss          vss]
+
+# shared boost around the slaves
+pair s_bottom_in   n {*}[plain 3   1  s_boost_bottom_p s_boost_gate_p mp           vss]
+pair s_bottom_gnd  n {*}[plain 2   1  s_boost_bottom_p rest_late  vss              vss]
+pair s_pull_kick   n {*}[plain 1   1  s_pull_p         boost      s_boost_bottom_p vss]
+pair s_pull        n {*}[plain 1   1  s_pull_p         s_boost_gate_p s_boost_bottom_p vss]
+pair s_charge      p {*}[plain 2   1  s_boost_top_p    s_boost_gate_p vdda         s_boost_top_p]
+pair s_relief      n {*}[plain 16  4  s_boost_gate_p   vdda       s_relief_p       vss]
+
+# slaves A and B interdigitated, A B B A, around the shared mp strips;
+# two fingers of 5 um each
+set slaves_x [expr {$cursor + $gap_nn + [outline n 5 4]}]
+pair slaves n 5 4 {hold_a_p mp hold_b_p mp hold_a_p} \
+    {gate_a_p gate_b_p gate_b_p gate_a_p} vss
+
+pair s_pass        p {*}[plain 3   1  s_boost_gate_p   s_pull_p   s_boost_top_p    s_boost_top_p]
+pair s_discharge   n {*}[plain 3   1  s_relief_p       rest       vss              vss]
+pair s_pass_off    p {*}[plain 2   1  s_pull_p         s_boost_gate_p s_boost_top_p s_boost_top_p]
+pair s_clamp       p {*}[plain 1.5 1  s_relief_p       rest       vdda             vdda]
+pair s_pull_up     p {*}[plain 0.5 1  s_pull_p         boost      vdda             vdda]
+
+# boost logic, right half: the NAND's idle_b inputs and the late rest
+logic boost_pb       p {*}[plain 1   1 boost       idle_b     vdda         vdda]
+logic boost_nb       n {*}[plain 1   1 boost_stack idle_b     vss          vss]
+logic s_delay_3_p    p {*}[plain 0.5 1 s_delay_3   s_delay_2  vdda         vdda]
+logic s_delay_3_n    n {*}[plain 1   1 s_delay_3   s_delay_2  vss          vss]
+logic s_delay_4_p    p {*}[plain 2   1 s_delay_4   s_delay_3  vdda         vdda]
+logic s_delay_4_n    n {*}[plain 0.5 1 s_delay_4   s_delay_3  vss          vss]
+logic rest_late_pa   p {*}[plain 1   1 rest_late   s_delay_4  vdda         vdda]
+logic rest_late_na   n {*}[plain 1   1 rest_late   s_delay_4  rest_late_stack vss]
+logic rest_late_pb   p {*}[plain 1   1 rest_late   s_delay_2  vdda         vdda]
+logic rest_late_nb   n {*}[plain 1   1 rest_late_stack s_delay_2 vss        vss]
+
+channel_logic b
+channel b a
+set slave_end $cursor
+set width $cursor
+
+# ============================================================================
+# Capacitors: name w net_top net_bottom x (p half; the n half mirrors)
+# ============================================================================
+
+# Hold units of A and B in a common centroid, A B over B A, with the two
+# boost capacitors beside them. Unit pitch leaves room for a Metal5 column.
+set unit_plate [expr {$hold_unit + 1.2}]
+set unit_pitch [expr {$unit_plate + 1.5}]
+set array_x    $slaves_x
+set boost_x    [expr {($master_start + $master_end) / 2.0}]
+set capacitors [list \
+    [list m_boost 16 m_boost_top_p m_boost_bottom_p $boost_x 0 down] \
+    [list s_boost 24 s_boost_top_p s_boost_bottom_p [expr {$array_x + $unit_pitch + 17.0}] 0 down] \
+    [list hold_a_0 $hold_unit hold_a_p vss [expr {$array_x - $unit_pitch / 2.0}] 0 down] \
+    [list hold_b_0 $hold_unit hold_b_p vss [expr {$array_x + $unit_pitch / 2.0}] 0 down] \
+    [list hold_b_1 $hold_unit hold_b_p vss [expr {$array_x - $unit_pitch / 2.0}] 1 left] \
+    [list hold_a_1 $hold_unit hold_a_p vss [expr {$array_x + $unit_pitch / 2.0}] 1 right]]
+
+# ============================================================================
+# Columns: net x kind row, and which side of the channel each net is used on
+# ============================================================================
+
+# A plain multi-finger device straps its drain strips and its source strips
+# by two Metal4 bars at two heights and sends one column per net, from its
+# first strip; the lower bar's column clears the upper bar. The slave pair
+# keeps a column on every strip.
+set columns {}
+set straps {}
+foreach dev $devices {
+    lassign $dev name type w nf strips gates body row x
+    set x0 [expr {$x - $nf * $pitch / 2.0}]
+    if {[llength $gates] == 1 && $nf > 1} {
+        foreach first {0 1} level {1 2} {
+            set xs_net {}
+            for {set k $first} {$k <= $nf} {incr k 2} { lappend xs_net [expr {$x0 + $k * $pitch}] }
+            lappend straps [list $dev $level $xs_net]
+            lappend columns [list [lindex $strips $first] [lindex $xs_net 0] sd $row $dev $level]
+        }
+    } else {
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend columns [list [lindex $strips $k] [expr {$x0 + $k * $pitch}] sd $row $dev 1]
+        }
+    }
+    if {[llength $gates] == 1} {
+        lappend columns [list [lindex $gates 0] [expr {$x0 + $pitch / 2.0}] gate $row $dev]
+    } else {
+        for {set j 0} {$j < $nf} {incr j} {
+            lappend columns [list [lindex $gates $j] [expr {$x0 + ($j + 0.5) * $pitch}] gate $row $dev]
+        }
+    }
+    lappend columns [list $body [expr {$x0 + $nf * $pitch + $pitch / 2.0}] body $row $dev]
+}
+
+# Capacitor columns go where no Metal4 column rises within 0.6 um.
+set sd_x {}
+foreach col $columns {
+    if {[lindex $col 2] eq "sd"} { lappend sd_x [lindex $col 1] }
+}
+set taken {}
+proc free_x {want {signs {1 -1}}} {
+    global sd_x taken
+    for {set i 0} {$i < 400} {incr i} {
+        foreach sign $signs {
+            set x [expr {$want + $sign * $i * 0.05}]
+            set ok 1
+            foreach s $sd_x { if {abs($s - $x) < 0.6} { set ok 0; break } }
+            foreach s $taken { if {abs($s - $x) < 2.0} { set ok 0; break } }
+            if {$ok} { lappend taken $x; return $x }
+        }
+    }
+    error "no free column near $want"
+}
+
+set cap_columns {}
+foreach cap $capacitors {
+    lassign $cap name w top bottom cx level exit
+    set half [expr {$w / 2.0 + 0.6}]
+    switch -- $exit {
+        down  {
+            lappend cap_columns [list $name top $top [free_x [expr {$cx - 2.0}]]]
+            if {$bottom ne "vss" || $name eq "hold_a_0"} {
+                lappend cap_columns [list $name bottom $bottom [free_x [expr {$cx + ($bottom eq "vss" ? $unit_pitch / 2.0 : 2.5)}]]]
+            }
+        }
+        left  { lappend cap_columns [list $name top $top [free_x [expr {$cx - $half - 1.3}] -1]] }
+        right { lappend cap_columns [list $name top $top [free_x [expr {$cx + $half + 1.3}] 1]] }
+    }
+}
+foreach col $cap_columns {
+    lassign $col name plate net x
+    lappend columns [list $net $x cap top {}]
+    lappend columns [list [twin $net] $x cap bottom {}]
+}
+
+foreach col $columns {
+    lassign $col net x kind row
+    dict lappend sides $net $row
+    dict lappend xs $net $x
+}
+
+# ============================================================================
+# Tracks: nets used on both sides in the middle, one-sided nets towards
+# their row, n-half nets at the mirror of their p-half twin
+# ============================================================================
+
+# The hold tracks of A and B run over the same extent, so that both carry
+# the same length of wire.
+set matched {
+    hold_a_p {hold_a_p hold_b_p} hold_b_p {hold_a_p hold_b_p}
+    hold_a_n {hold_a_n hold_b_n} hold_b_n {hold_a_n hold_b_n}
+}
+
+proc span {net} {
+    set v {}
+    set group [expr {[dict exists $::matched $net] ? [dict get $::matched $net] : [list $net]}]
+    foreach member $group { lappend v {*}[dict get $::xs $member] }
+    return [list [expr {[tcl::mathfunc::min {*}$v] - 0.25}] [expr {[tcl::mathfunc::max {*}$v] + 0.25}]]
+}
+
+proc pack {nets} {
+    set rows {}
+    set placed {}
+    set order [lsort -real -index 1 [lmap n $nets { list $n [lindex [span $n] 0] }]]
+    foreach item $order {
+        set net [lindex $item 0]
+        lassign [span $net] lo hi
+        set r 0
+        while {1} {
+            if {$r >= [llength $rows]} { lappend rows -1e9 }
+            if {[lindex $rows $r] + 0.6 < $lo} { break }
+            incr r
+        }
+        lset rows $r $hi
+        dict set placed $net $r
+    }
+    return [list $placed [llength $rows]]
+}
+
+set both {}; set upper {}; set lower {}
+dict for {net used} $sides {
+    set used [lsort -unique $used]
+    if {[llength $used] == 2} {
+        if {$net ni {vss vdda}} { lappend both $net }
+    } elseif {$used eq "top"} {
+        lappend upper $net
+    } else {
+        lappend lower $net
+    }
+}
+
+# upper nets and their twins first, then the logic's own nets below. The
+# slave's nets take the rows next to the devices, each between empty rows.
+# Every analog track has an empty row on each side, so that a boosted or
+# kicked net never runs beside a floating one at minimum space.
+set quiet {hold_b_p hold_a_p mp gate_b_p gate_a_p}
+set rest {}
+foreach net $upper { if {$net ni $quiet} { lappend rest $net } }
+lassign [pack $rest] packed n_packed
+set upper_rows {}
+dict for {net r} $packed { dict set upper_rows $net [expr {2 * $r}] }
+set n_upper [expr {2 * $n_packed}]
+# From the devices inwards: both slave gates, mp, then both hold tracks,
+# three rows from mp and each between two vss shields. The slave's gate and
+# mp columns end before the hold columns go on, so each hold column runs
+# beside them for the same length in A and in B.
+set quiet_base $n_upper
+foreach net {hold_b_p hold_a_p mp gate_b_p gate_a_p} offset {2 4 8 10 12} {
+    dict set upper_rows $net [expr {$n_upper + $offset}]
+}
+incr n_upper 14
+set logic_only {}
+foreach net $lower {
+    set mirrored 0
+    foreach u $upper { if {[twin $u] eq $net} { set mirrored 1 } }
+    if {!$mirrored} { lappend logic_only $net }
+}
+lassign [pack $both] both_rows n_both
+
+set track_y {}
+set power_rows 4
+set n_middle [expr {$n_both + $power_rows}]
+# rows counted from the channel centre line
+set mid 0.0
+proc row_y {offset} { return [expr {$::mid + $offset * $::track}] }
+
+# middle: vss and vdda as double-width tracks around the centre line
+dict set track_y vss  [row_y -1.0]
+dict set track_y vdda [row_y  1.0]
+dict for {net r} $both_rows {
+    set offset [expr {$r - ($n_both - 1) / 2.0}]
+    if {$offset >= 0} { set offset [expr {$offset + 2.5}] } else { set offset [expr {$offset - 2.5}] }
+    dict set track_y $net [row_y $offset]
+}
+set half_middle [expr {($n_both + 1) / 2.0 + 2.5}]
+
+# logic nets share rows with mirrored n nets where the x ranges allow
+set lower_nets {}
+foreach u $upper { lappend lower_nets [twin $u] }
+dict for {net r} $upper_rows {
+    dict set track_y $net [row_y [expr {$half_middle + 0.5 + $r}]]
+    dict set track_y [twin $net] [row_y [expr {-($half_middle + 0.5 + $r)}]]
+}
+set logic_rows {}
+set n_logic 0
+if {[llength $logic_only] > 0} {
+    # place each logic net in the first lower row free over its span
+    set busy {}
+    dict for {net r} $upper_rows { dict lappend busy $r [span $net] }
+    foreach net [lsort $logic_only] {
+        lassign [span $net] lo hi
+        set r 0
+        while {1} {
+            set clear 1
+            if {[dict exists $busy $r]} {
+                foreach s [dict get $busy $r] {
+                    lassign $s a b
+                    if {!($hi + 0.6 < $a || $lo > $b + 0.6)} { set clear 0; break }
+                }
+            }
+            if {$clear} { break }
+            incr r
+        }
+        dict lappend busy $r [list $lo $hi]
+        dict set track_y $net [row_y [expr {-($half_middle + 0.5 + $r)}]]
+        if {$r + 1 > $n_logic} { set n_logic [expr {$r + 1}] }
+    }
+}
+set n_side [expr {max($n_upper, $n_logic)}]
+set edge [expr {($half_middle + 0.5 + $n_side) * $track + 0.8}]
+
+# ============================================================================
+# Draw
+# ============================================================================
+
+load sampler
+snap internal
+set cuts {}
+
+set cells {}
+proc device_cell {type w nf gated} {
+    global cells
+    set key "$type $w $nf $gated"
+    if {![dict exists $cells $key]} {
+        set kind [expr {$type eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+        set extra {}
+        if {[wide_ring $w]} { set extra {set_x_to_guard 0.6} }
+        dict set cells $key [magic::gencell_makecell sg13g2::$kind \
+            w $w l 0.13 nf $nf guard 1 topc 1 botc 1 conn_gates $gated \
+            viasrc 100 viadrn 100 viagate 0 set_y_to_guard 0.8 doports 0 {*}$extra]
+    }
+    return [dict get $cells $key]
+}
+
+# ----------------------------------------------------------------------------
+# Devices and their terminals
+# ----------------------------------------------------------------------------
+
+foreach col $columns {
+    lassign $col net x kind row dev level
+    if {$kind eq "cap"} { continue }
+    lassign $dev name type w nf strips gates body row xd
+    set dir [expr {$row eq "bottom" ? 1 : -1}]
+    set yc  [expr {$row eq "bottom" ? -$edge - $w / 2.0 - 1.25 : $edge + $w / 2.0 + 1.25}]
+    set ty  [dict get $track_y $net]
+    set hw  [expr {$w / 2.0}]
+    switch -- $kind {
+        sd {
+            set lift [expr {0.275 + 0.5 * ($level - 1)}]
+            rect m4 [expr {$x - 0.13}] [expr {$yc + $dir * ($hw + $lift - 0.145)}] [expr {$x + 0.13}] [expr {$ty + $dir * 0.15}]
+            cut via3 $x $ty 0.2
+            # short strips reach their minimum area on the far side
+            rect m2 [expr {$x - 0.1}] [expr {$yc + $dir * ($hw - 0.1)}] [expr {$x + 0.1}] [expr {$yc - $dir * max($hw, 0.62)}]
+            if {[wide_ring $w]} {
+                set out [expr {$x < $xd ? -1 : 1}]
+                rect m1 [expr {$x - $out * 0.15}] [expr {$yc - 0.105}] [expr {$x + $out * 0.485}] [expr {$yc + 0.105}]
+            }
+        }
+        gate {
+            # the far gate contact needs Metal1 area too
+            rect m1 [expr {$x - 0.145}] [expr {$yc - $dir * ($hw + 0.14)}] [expr {$x + 0.145}] [expr {$yc - $dir * ($hw + 0.5)}]
+            rect m1 [expr {$x - 0.145}] [expr {$yc + $dir * ($hw + 0.14)}] [expr {$x + 0.145}] [expr {$yc + $dir * ($hw + 0.62)}]
+            cut via1 $x [expr {$yc + $dir * ($hw + 0.445)}] 0.26
+            rect m2 [expr {$x - 0.13}] [expr {$yc + $dir * ($hw + 0.27)}] [expr {$x + 0.13}] [expr {$ty + $dir * 0.15}]
+            cut via2 $x $ty 0.2
+        }
+        body {
+            rect m1 [expr {$x - 0.145}] [expr {$yc + $dir * ($hw + 1.09)}] [expr {$x + 0.145}] [expr {$yc + $dir * ($hw + 1.52)}]
+            cut via1 $x [expr {$yc + $dir * ($hw + 1.33)}] 0.26
+            rect m2 [expr {$x - 0.13}] [expr {$yc + $dir * ($hw + 1.155)}] [expr {$x + 0.13}] [expr {$ty + $dir * 0.15}]
+            cut via2 $x $ty 0.2
+        }
+    }
+}
+
+proc strip_stack {x yc dir hw level} {
+    set lift [expr {0.275 + 0.5 * ($level - 1)}]
+    cut via2 $x [expr {$yc + $dir * ($hw - 0.175)}] 0.2
+    rect m3 [expr {$x - 0.13}] [expr {$yc + $dir * ($hw - 0.325)}] [expr {$x + 0.13}] [expr {$yc + $dir * ($hw + $lift + 0.2)}]
+    cut via3 $x [expr {$yc + $dir * ($hw + $lift)}] 0.2
+}
+
+foreach strap $straps {
+    lassign $strap dev level xs_net
+    lassign $dev name type w nf strips gates body row
+    set dir [expr {$row eq "bottom" ? 1 : -1}]
+    set yc  [expr {$row eq "bottom" ? -$edge - $w / 2.0 - 1.25 : $edge + $w / 2.0 + 1.25}]
+    set hw  [expr {$w / 2.0}]
+    set lift [expr {0.275 + 0.5 * ($level - 1)}]
+    foreach strip_x $xs_net { strip_stack $strip_x $yc $dir $hw $level }
+    rect m4 [expr {[lindex $xs_net 0] - 0.15}] [expr {$yc + $dir * ($hw + $lift - 0.13)}] \
+        [expr {[lindex $xs_net end] + 0.15}] [expr {$yc + $dir * ($hw + $lift + 0.13)}]
+}
+
+foreach col $columns {
+    lassign $col net x kind row dev level
+    if {$kind ne "sd"} { continue }
+    lassign $dev name type w nf strips gates
+    if {[llength $gates] == 1 && $nf > 1} { continue }
+    set dir [expr {$row eq "bottom" ? 1 : -1}]
+    set yc  [expr {$row eq "bottom" ? -$edge - $w / 2.0 - 1.25 : $edge + $w / 2.0 + 1.25}]
+    strip_stack $x $yc $dir [expr {$w / 2.0}] 1
+}
+
+foreach dev $devices {
+    lassign $dev name type w nf strips gates body row x
+    set yc [expr {$row eq "bottom" ? -$edge - $w / 2.0 - 1.25 : $edge + $w / 2.0 + 1.25}]
+    set cell [device_cell $type $w $nf [expr {[llength $gates] == 1}]]
+    box [on_grid $x]um [on_grid $yc]um [on_grid $x]um [on_grid $yc]um
+    getcell $cell child 0 0
+}
+
+# ----------------------------------------------------------------------------
+# Capacitors, p half above the top row and its mirror below the bottom row
+# ----------------------------------------------------------------------------
+
+set far 0.0
+foreach dev $devices {
+    lassign $dev name type w
+    set far [expr {max($far, $w + 2.5 + 0.31)}]
+}
+set cap_base [expr {$edge + $far + 4.0}]
+
+foreach side {1 -1} {
+    foreach cap $capacitors {
+        lassign $cap name w top bottom cx level exit
+        if {$side < 0} { set top [twin $top]; set bottom [twin $bottom] }
+        set half [expr {$w / 2.0 + 0.6}]
+        set cy [expr {$side * ($cap_base + $half + $level * $unit_pitch)}]
+        set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $w]
+        box [on_grid $cx]um [on_grid $cy]um [on_grid $cx]um [on_grid $cy]um
+        getcell $cell child 0 0
+        foreach col $cap_columns {
+            lassign $col cname plate net x
+            if {$cname ne $name} { continue }
+            if {$side < 0} { set net [twin $net] }
+            set ty [dict get $track_y $net]
+            # landing on the track: Metal5, Via4, Metal4 pad, Via3
+            cut via3 $x $ty 0.2
+            rect m4 [expr {$x - 0.13}] [expr {$ty - $side * 0.15}] [expr {$x + 0.13}] [expr {$ty + $side * 0.55}]
+            cut via4 $x [expr {$ty + $side * 0.4}] 0.2
+            if {$plate eq "bottom"} {
+                # the bottom plate itself runs down as the column
+                rect m5 [expr {$x - 0.25}] [expr {$ty + $side * 0.25}] [expr {$x + 0.25}] $cy
+            } else {
+                # TopMetal1 tab off the top plate onto a Metal5 island
+                switch -- $exit {
+                    down {
+                        set iy [expr {$cy - $side * ($half + 1.7)}]
+                        rect m6 [expr {$x - 0.82}] [expr {$cy - $side * ($w / 2.0 - 1.0)}] [expr {$x + 0.82}] [expr {$iy - $side * 0.82}]
+                    }
+                    left - right {
+                        set iy $cy
+                        rect m6 $x [expr {$cy - 0.82}] [expr {$cx}] [expr {$cy + 0.82}]
+                        rect m6 [expr {$x - 0.82}] [expr {$cy - 0.82}] [expr {$x + 0.82}] [expr {$cy + 0.82}]
+                    }
+                }
+                rect m5 [expr {$x - 0.5}] [expr {$iy - 0.5}] [expr {$x + 0.5}] [expr {$iy + 0.5}]
+                cut via5 $x $iy 0.62
+                rect m5 [expr {$x - 0.25}] [expr {$ty + $side * 0.25}] [expr {$x + 0.25}] $iy
+            }
+        }
+    }
+    # bottom plates of the four hold units joined
+    set x1 [expr {$array_x - $unit_pitch / 2.0}]
+    set x2 [expr {$array_x + $unit_pitch / 2.0}]
+    set y1 [expr {$side * ($cap_base + $unit_plate / 2.0)}]
+    set y2 [expr {$side * ($cap_base + $unit_plate / 2.0 + $unit_pitch)}]
+    rect m5 $x1 $y1 $x2 $y2
+}
+
+# ----------------------------------------------------------------------------
+# Tracks
+# ----------------------------------------------------------------------------
+
+dict for {net y} $track_y {
+    lassign [span $net] lo hi
+    set half [expr {$net in {vss vdda} ? 0.38 : $half_wire}]
+    rect m3 $lo [expr {$y - $half}] $hi [expr {$y + $half}]
+}
+
+# vss shields beside the hold tracks, joined to vss by a Metal4 jumper left
+# of the hold tracks' extent
+lassign [span hold_a_p] lo hi
+set jumper [free_x [expr {$lo - 1.0}] -1]
+foreach sign {1 -1} {
+    set far_y 0.0
+    foreach offset {1 3 5} {
+        set y [row_y [expr {$sign * ($half_middle + 0.5 + $quiet_base + $offset)}]]
+        rect m3 [expr {$jumper - 0.3}] [expr {$y - $half_wire}] [expr {$hi + 0.5}] [expr {$y + $half_wire}]
+        cut via3 $jumper $y 0.2
+        set far_y $y
+    }
+    set vss_y [dict get $track_y vss]
+    rect m4 [expr {$jumper - 0.13}] [expr {$vss_y - $sign * 0.15}] [expr {$jumper + 0.13}] [expr {$far_y + $sign * 0.15}]
+    cut via3 $jumper $vss_y 0.2
+}
+
+foreach c $cuts {
+    lassign $c layer x1 y1 x2 y2
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+# ----------------------------------------------------------------------------
+# Ports, labelled on their tracks at the left end
+# ----------------------------------------------------------------------------
+
+set ports {inp inn clks slave_a slave_b share_a share_b pd_ana
+           top_a_p top_a_n top_b_p top_b_n vdda vss}
+set index 1
+foreach port $ports {
+    lassign [span $port] lo hi
+    set y [dict get $track_y $port]
+    box [on_grid $lo]um [on_grid [expr {$y - 0.1}]]um [on_grid [expr {$lo + 0.2}]]um [on_grid [expr {$y + 0.1}]]um
+    label $port c m3
+    port make $index
+    incr index
+}
+
+puts "sampler: rows $n_upper upper, $n_both middle, $n_logic logic; [format %.1f $width] um wide, [format %.1f [expr {2 * ($cap_base + 2 * $unit_pitch)}]] um tall, [llength $devices] devices"
+gds write $out_dir/sampler.gds
+quit -noprompt
