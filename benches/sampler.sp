@@ -74,20 +74,19 @@ Xdac_b  top_b_p top_b_n msb_b lsb_b lsb_b lsb_b lsb_b lsb_b lsb_b lsb_b
 * Analysis
 * ============================================================================
 
-* reltol 1e-4 keeps the step error at the top plates well under the image.
+* Gear at reltol 2e-4 keeps THD, image and stress within 1 dB and 5 mV of
+* reltol 1e-4 at typ and slow, for about a fifth fewer iterations. Leave
+* chgtol at its default: most device charge here is under 1e-14 C, and
+* chgtol 1e-13 moved the image at typ from -85 to -63 dBc (doc/failures.rst,
+* note 17).
 * The boost, hold and selector nodes have no DC path, and the operating point
 * does not converge at the cold corner without a 1 Gohm leak on every node
 * (1 Tohm was not enough). It moves a held sample by about 20 uV a period.
-.options method=gear reltol=1e-4 rshunt=1e9
+.options method=gear reltol=2e-4 rshunt=1e9
 
 .control
 set wr_singlescale
 set wr_vecnames
-
-* 68 sampling instants from 10 ns, the last read 12.5 ns after its instant
-tran 100p 861n
-
-wrdata sampler_top.dat v(top_a_p) v(top_a_n) v(top_b_p) v(top_b_n)
 
 * every node of every device in master_switch and slave_pair
 set stress = ( )
@@ -120,6 +119,13 @@ set stress = ( $stress v(xdut.xslaves.pull_n) v(xdut.xslaves.relief_n) v(xdut.xs
 set stress = ( $stress v(xdut.xslaves.stack_a_n) v(xdut.xslaves.upper_a_n) v(xdut.xslaves.lower_a_n) v(xdut.xslaves.gap_a_n) )
 set stress = ( $stress v(xdut.xslaves.gate_b_n) v(xdut.xslaves.relief_a_n) v(xdut.xslaves.hold_b_n) v(xdut.xslaves.stack_b_n) )
 set stress = ( $stress v(xdut.xslaves.upper_b_n) v(xdut.xslaves.lower_b_n) v(xdut.xslaves.gap_b_n) v(xdut.xslaves.relief_b_n) )
+save $stress
+
+* 68 sampling instants from 10 ns, the last read 12.5 ns after its instant
+tran 100p 861n
+
+wrdata sampler_top.dat v(top_a_p) v(top_a_n) v(top_b_p) v(top_b_n)
+
 wrdata sampler_stress.dat $stress
 rusage time totiter
 .endc

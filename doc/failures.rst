@@ -482,3 +482,198 @@ Run
    its earlier netlist: new master with the earlier slave pair read 238,
    the earlier master with the new slave pair 179 to 182. With the slave
    pair mended, 238 in both runs.
+
+17. Sampler run time
+====================
+
+Symptom
+   A sampler run took 12.4 to 13.9 CPU-minutes in CI, and CI runs the
+   bench twelve times, against about 6 CPU-minutes a run that the budget of
+   220 CPU-minutes leaves for it.
+
+Cause
+   About 84% of the time points of a run are steps under the 0.1 ns
+   maximum, nearly all of them in the nanosecond after each of the 16
+   phase edges of a 25 ns frame. Truncation error sets those steps, and with
+   second-order integration a step grows only with the cube root of the
+   tolerance. Device charges under 1e-13 C limit them, because raising
+   chgtol from 1e-14 to 1e-13 C removed 42% of the iterations. Those charges
+   set the sampling edge, which reaches the image directly.
+
+Fix
+   Gear at reltol 2e-4 (from 1e-4), with only the device nodes of the
+   stress figure and the top plates saved. It takes 18% fewer Newton
+   iterations at typ and 21% fewer at slow. The table below compares it
+   with reltol 1e-4 and with a run at halved tolerances (reltol 5e-5,
+   abstol 5e-13 A, vntol 0.5 uV, chgtol 5e-15 C), on the same netlists.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - settings
+        - corner
+        - iterations
+        - CPU time
+        - THD
+        - image
+        - stress
+      * - gear, reltol 1e-4
+        - typ
+        - 146,714
+        - 447 s
+        - -73.13 dBc
+        - -84.84 dBc
+        - 1.3320 V
+      * - halved tolerances
+        - typ
+        - 206,423
+        - 738 s
+        - -72.65 dBc
+        - -87.14 dBc
+        - 1.3337 V
+      * - gear, reltol 2e-4 (taken)
+        - typ
+        - 120,402
+        - 417 s
+        - -73.56 dBc
+        - -84.20 dBc
+        - 1.3310 V
+      * - gear, reltol 1e-4
+        - slow, seed 1
+        - 139,531
+        - 428 s
+        - -68.75 dBc
+        - -78.09 dBc
+        - 1.2493 V
+      * - halved tolerances
+        - slow, seed 1
+        - 200,648
+        - 718 s
+        - -68.89 dBc
+        - -77.16 dBc
+        - 1.2503 V
+      * - gear, reltol 2e-4 (taken)
+        - slow, seed 1
+        - 110,795
+        - 378 s
+        - -69.70 dBc
+        - -78.08 dBc
+        - 1.2482 V
+      * - gear, reltol 1e-4
+        - slow, seed 2
+        - 139,528
+        - 457 s
+        - -68.31 dBc
+        - -69.71 dBc
+        - 1.2451 V
+      * - halved tolerances
+        - slow, seed 2
+        - 200,883
+        - 663 s
+        - -68.59 dBc
+        - -70.08 dBc
+        - 1.2474 V
+      * - gear, reltol 2e-4 (taken)
+        - slow, seed 2
+        - 111,050
+        - 373 s
+        - -68.33 dBc
+        - -69.23 dBc
+        - 1.2439 V
+      * - gear, reltol 2e-4 (taken)
+        - cold
+        - 121,429
+        - 444 s
+        - -62.93 dBc
+        - -84.89 dBc
+        - 1.3140 V
+      * - gear, reltol 2e-4 (taken)
+        - fast
+        - 115,375
+        - 439 s
+        - -67.34 dBc
+        - -93.65 dBc
+        - 1.4187 V
+
+   Against reltol 1e-4 the taken setting moves THD by at most 0.95 dB,
+   the image by at most 0.64 dB and the stress by at most 1.2 mV, and
+   seed 2, the worst image of the eight CI seeds, by 0.02 dB, 0.48 dB and
+   1.2 mV. At cold the CI run of reltol 1e-4 read -63.2 dBc and 1.315 V.
+   Against the halved run it moves the typical image by 2.9 dB, where
+   reltol 1e-4 itself moves it by 2.3 dB. An image of -85 dBc is about
+   25 uV at the top plates, at the floor of step error, and the row is
+   judged at slow, where every setting above agrees within 1 dB.
+
+   The cut falls short of 6 CPU-minutes. From the iteration counts, a CI
+   run under the load of the last one should take 10 to 11.5 CPU-minutes.
+   Settings that cut more moved a figure too far, as listed below at typ.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - settings
+        - iterations
+        - THD
+        - image
+        - stress
+        - why not taken
+      * - gear, reltol 1e-4, chgtol 1e-13
+        - 85,369
+        - -70.40 dBc
+        - -72.55 dBc
+        - 1.3278 V
+        - image 12 dB up
+      * - trap, reltol 1e-4, chgtol 1e-13
+        - 69,628
+        - -75.37 dBc
+        - -63.14 dBc
+        - 1.3262 V
+        - image 22 dB up
+      * - trap, reltol 2e-4
+        - 91,225
+        - -75.83 dBc
+        - -87.21 dBc
+        - 1.3272 V
+        - THD 3.2 dB from the halved run, stress 4.8 mV down
+      * - trap, reltol 1e-3, trtol 1.4
+        - 87,792
+        - -75.80 dBc
+        - -86.08 dBc
+        - 1.3273 V
+        - as trap at reltol 2e-4
+      * - trap, reltol 2e-4, 1 ns maximum step
+        - 79,079
+        - -75.28 dBc
+        - -84.41 dBc
+        - 1.3272 V
+        - THD 2.6 dB from the halved run, stress 4.8 mV down
+      * - trap, reltol 1e-4
+        - 112,731
+        - -73.97 dBc
+        - -87.26 dBc
+        - 1.3331 V
+        - THD 1.3 dB from the halved run
+      * - gear, reltol 1e-4, KLU, 1 ns maximum step
+        - 136,498
+        - -74.29 dBc
+        - -85.82 dBc
+        - 1.3320 V
+        - 7% fewer iterations, no less CPU time, THD 1.2 dB
+      * - gear, reltol 1e-4, maxord 3
+        - 146,714
+        - -73.13 dBc
+        - -84.84 dBc
+        - 1.3320 V
+        - the same run as maxord 2
+
+   Trap at reltol 1e-4 took 23% fewer iterations and stayed within
+   0.7 dB and 2.3 mV of both references at slow (seeds 1 and 2), and
+   read -62.64 dBc at cold. It was not taken because of its typical THD.
+
+Run
+   ``signoff sim`` of the sampler bench under each setting at typ, at slow
+   with ``--samples 2`` (seeds 1 and 2), and the taken setting and trap at
+   reltol 1e-4 at cold and fast. Iterations are ngspice's "Total
+   iterations" and CPU time its "Total analysis time". Between 4 and 11
+   runs shared the eight cores, so the iteration counts compare better
+   than the times.
