@@ -82,10 +82,12 @@ run that covers each.
        plates, more than the image and THD limits, and the two channels take
        different steps.
      - major
-     - The sampler deck sets reltol 1e-4 and takes its phases from bench
-       sources through kit buffers.
+     - The sampler deck sets gear at reltol 2e-4 and takes its phases from
+       bench sources through kit buffers.
      - sampler at slow with reltol halved to 5e-5: THD moved 0.21 dB
        (-64.89 to -65.10 dBc) and the image 0.46 dB (-87.46 to -87.00 dBc).
+       At reltol 2e-4, against halved tolerances at slow on seed 2, THD
+       moved 0.26 dB and the image 0.85 dB (doc/failures.rst, note 17).
    * - 8
      - pd_ana did not reach the CDAC and the frame kept running in
        power-down, about 26 uA from vrefp into vrefn.
