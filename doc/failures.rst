@@ -677,3 +677,91 @@ Run
    iterations" and CPU time its "Total analysis time". Between 4 and 11
    runs shared the eight cores, so the iteration counts compare better
    than the times.
+
+18. Whole-converter words moved by a larger xtrtol
+==================================================
+
+Symptom
+   With xtrtol raised from 7 to 10, adc_sine took 7% fewer time points at
+   typ and 11% fewer at fast, but 7 words at typ and 16 at fast differed
+   by 1 LSB from the run at xtrtol 7. At xtrtol 14 (with KLU) 18 words
+   differed at fast and the SNDR there fell from 47.94 to 46.90 dB.
+
+Cause
+   xtrtol scales the truncation tolerance as trtol does, so it moves the
+   held samples at the top plates. Against a run at xtrtol 3.5, xtrtol 7
+   differs in 6 words at typ and 12 at fast, xtrtol 10 in 11 and 28, and
+   xtrtol 14 in 5 and 24. At fast the words move further from the tighter
+   run as xtrtol grows, and xtrtol 7 is itself not settled there to within
+   a few words.
+
+Fix
+   None. adc_sine keeps xtrtol 7. The runs are listed in the table below,
+   every differing word by exactly 1 LSB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - settings
+        - corner
+        - time points
+        - CPU time
+        - SNDR
+        - words differing from xtrtol 7
+      * - xtrtol 7 (kept)
+        - typ
+        - 27,239
+        - 613 s
+        - 48.88 dB
+        - (reference)
+      * - xtrtol 3.5
+        - typ
+        - 36,502
+        - 863 s
+        - 48.43 dB
+        - 6
+      * - xtrtol 10
+        - typ
+        - 25,274
+        - 586 s
+        - 47.95 dB
+        - 7
+      * - xtrtol 14, KLU
+        - typ
+        - 21,857
+        - 468 s
+        - 48.73 dB
+        - 3
+      * - xtrtol 7 (kept)
+        - fast
+        - 29,171
+        - 637 s
+        - 47.94 dB
+        - (reference)
+      * - xtrtol 3.5
+        - fast
+        - 37,293
+        - 875 s
+        - 48.16 dB
+        - 12
+      * - xtrtol 10
+        - fast
+        - 25,891
+        - 545 s
+        - 48.30 dB
+        - 16
+      * - xtrtol 14, KLU
+        - fast
+        - 23,447
+        - 588 s
+        - 46.90 dB
+        - 18
+
+   xtrtol 10 also ran through at slow (21,252 points, 49.06 dB) and cold
+   (21,234 points, 48.89 dB) without "timestep too small".
+
+Run
+   ``signoff sim`` of adc_sine under each setting at typ and fast, and
+   xtrtol 10 at slow and cold, with trap, xmu 0.49 and reltol 1e-3 as in
+   the deck. The 64 recorded words were compared at the same strobe
+   instants. Between 4 and 11 runs shared the eight cores.
