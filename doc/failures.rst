@@ -691,9 +691,9 @@ Cause
    xtrtol scales the truncation tolerance as trtol does, so it moves the
    held samples at the top plates. Against a run at xtrtol 3.5, xtrtol 7
    differs in 6 words at typ and 12 at fast, xtrtol 10 in 11 and 28, and
-   xtrtol 14 in 5 and 24. At fast the words move further from the tighter
-   run as xtrtol grows, and xtrtol 7 is itself not settled there to within
-   a few words.
+   xtrtol 14 in 5 and 24. At fast, xtrtol 10 and 14 differ from the
+   tighter run in twice as many words as xtrtol 7, which is itself not
+   settled there to within a few words.
 
 Fix
    None. adc_sine keeps xtrtol 7. The runs are listed in the table below,
