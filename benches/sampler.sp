@@ -76,9 +76,9 @@ Xdac_b  top_b_p top_b_n msb_b lsb_b lsb_b lsb_b lsb_b lsb_b lsb_b lsb_b
 
 * Gear at reltol 2e-4 keeps THD, image and stress within 1 dB and 5 mV of
 * reltol 1e-4 at typ and slow, for about a fifth fewer iterations. Leave
-* chgtol at its default: most device charge here is under 1e-14 C, and
-* chgtol 1e-13 moved the image at typ from -85 to -63 dBc (doc/failures.rst,
-* note 17).
+* chgtol at its default, because the small device charges that it governs
+* set the sampling edge. At 1e-13 the image at typ rose from -85 to -73 dBc
+* (doc/failures.rst, note 17).
 * The boost, hold and selector nodes have no DC path, and the operating point
 * does not converge at the cold corner without a 1 Gohm leak on every node
 * (1 Tohm was not enough). It moves a held sample by about 20 uV a period.
