@@ -72,6 +72,7 @@ test:
 
 # signoff prints the verdict last; OPEN exits 0 with every failure pending
 check: all test
+	signoff run signoff/sampler.toml
 	signoff run signoff/athwart.toml
 	@echo
 	@echo "Pending (signoff/pending):"

@@ -483,6 +483,7 @@ Run
    the earlier master with the new slave pair 179 to 182. With the slave
    pair mended, 238 in both runs.
 
+<<<<<<< Updated upstream
 17. Sampler run time
 ====================
 
@@ -765,3 +766,103 @@ Run
    xtrtol 10 at slow and cold, with trap, xmu 0.49 and reltol 1e-3 as in
    the deck. The 64 recorded words were compared at the same strobe
    instants. Between 4 and 11 runs shared the eight cores.
+=======
+19. Drawn devices four to ten times too wide
+============================================
+
+Symptom
+   The first LVS of the drawn sampler matched every net and failed on
+   size: XMswitch_p drawn at W = 64 um against 16 um, XMrelief_p at
+   400 um against 40 um.
+
+Cause
+   The kit's MOS generator takes ``w`` as the width of one finger. The
+   layout script passed the device's total width with its finger count.
+
+Fix
+   The script's device table keeps total widths and divides by the finger
+   count before it calls the generator.
+
+Run
+   ``signoff run signoff/sampler.toml --only drawn`` before and after.
+
+20. Hold units shorted to ground by a Metal5 column
+===================================================
+
+Symptom
+   LVS found 6 capacitors where the schematic has 8, with four hold
+   nets merged into vss and four hold units with both plates on vss.
+
+Cause
+   The column of each upper hold unit drops beside the lower unit. The
+   search for a free column position, which keeps clear of the Metal4
+   drain and source columns below, moved it sideways onto the merged
+   Metal5 bottom plate of the hold units.
+
+Fix
+   The side columns search outwards only, away from the array.
+
+Run
+   ``signoff run signoff/sampler.toml --only drawn`` and the extracted
+   netlist from ``signoff extract signoff/sampler.toml sampler``.
+
+21. Channel A lost its sample at the cold corner once drawn
+===========================================================
+
+Symptom
+   On the extracted network the gain of channel A at cold fell to 0.26
+   to 0.34 against 0.51 on the schematic (sampler_gain, 29% to 75% gain
+   mismatch). Its slave gate reached 1.05 V where channel B's reached
+   1.52 V, and its selector stayed half on, with the upper PMOS gate at
+   0.95 V under a 1.49 V boost.
+
+Cause
+   The wiring loaded the bootstrapped nodes far beyond the schematic's
+   estimates. Every drain and source strip rose to its track on its own
+   Metal4 column, so multi-finger devices ran drain and source columns side
+   by side for up to 30 um (48 fF between hold_a and top_a, 27 fF between
+   gate_a and mp), and analog tracks ran beside each other at minimum
+   space (7.7 fF between upper_a and the boost bottom plate, which kicks
+   the selector off as the input rises). The shared boost of 16 um kept
+   too little of vdda on the slave gate against 50 to 110 fF of gate
+   wiring. A schematic run with 40 fF on each slave gate, 60 fF on the
+   boost top and 15 to 20 fF on the selector nodes failed at cold the same
+   way, and passed with the boost capacitor at 24 um.
+
+Fix
+   Multi-finger devices strap their drain and their source strips with
+   two Metal4 bars and send one column per net. Analog tracks have an
+   empty row on each side. The shared slave boost is 24 um square
+   (870 fF). Channel logic and the boost NAND sit next to the slaves on
+   both sides, so idle_a and idle_b reach the NAND alike.
+
+Run
+   ``signoff run signoff/sampler.toml --only spec`` after each step:
+   cold gain of channel A 0.26, 0.34, 0.22, then 0.518 with channel B at
+   0.518; the schematic runs with added capacitance in build/exp.
+
+22. Channel gain mismatch of 0.3 to 5% in the drawn network
+===========================================================
+
+Symptom
+   With both channels sampling, sampler_gain read 0.23 to 5.1% between
+   the channels' gains at typ and fast, against the plan's 0.2%.
+
+Cause
+   The two hold nodes carried unequal wiring. hold_a's track ran two rows
+   from mp over a longer stretch than hold_b's (11 fF against 6 fF), a
+   boosted gate track ran beside one hold track, and the boost top plate
+   coupled 4 fF more into hold_b. A difference of 5 fF in total hold
+   capacitance alone moves a channel's gain by about 0.4%.
+
+Fix
+   The slave's gates, mp and both hold nets take the rows next to the
+   devices, in that order, so the gate and mp columns stop before the hold
+   columns go on. Both hold tracks run over the same extent, and each lies
+   between two vss shield tracks joined to vss by one Metal4 jumper.
+
+Run
+   ``signoff run signoff/sampler.toml --only spec`` after each step:
+   5.1%, 1.25%, 0.58%, 0.48%, 0.31% and 0.51% worst, then 0.004% (typ),
+   0.085% (slow), 0.03% (cold) and 0.05% (fast).
+>>>>>>> Stashed changes
