@@ -160,9 +160,9 @@ run for it and its state.
 ========================================
 
 The changes after the first landing were read once more before any of
-them was built. Its findings 10 to 13 are covered, each as listed in the
-table below. Finding 14 belongs to the drawn sampling network and stands on
-the pending list with it.
+them was built. Its findings 10, 11, 13 and 14 are covered, each as listed
+in the table below. Finding 12 is covered on the schematic only, because
+the converter's benches do not simulate the drawn network yet.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +205,11 @@ the pending list with it.
        fourth instant.
      - adc_wake in the CI run of 2026-12-20, no ``.ic``: 0 LSB and the
        fourth instant first valid at every corner, 1.6 to 2.2 CPU-minutes
-       a run.
+       a run. Not yet run on the extraction, which misses sampling_thd and
+       is not simulated by the converter's benches (sampler_extracted on
+       the pending list). The sampler bench's inner probes were run on the
+       extraction: its post reads the flattened names (v(xdut.x1_n)) when
+       the hierarchical ones are absent.
    * - 13
      - The kit's flip-flops, the inverted clock and the tree make the clk
        pin to DAC code path about 0.6 ns at slow, not the 0.3 ns simulated.
@@ -216,6 +220,16 @@ the pending list with it.
      - CI run of 2026-12-20 with the Liberty delays: cdac_settle 0.23 to
        0.44 ns, adc_sine 48.2 to 49.8 dB at every corner and seed. Pending
        key seq_flow_loop for the flow.
+   * - 14
+     - A common centroid splits each hold capacitor into units, which the
+       schematic's single 19.02 um capacitor cannot match in LVS.
+     - minor
+     - The schematic holds each hold capacitor as two separate units of
+       13.43 um, which keep its 545.7 fF and take their own mismatch. The
+       layout draws the same units, A over B and B over A.
+     - lvs of ``signoff run signoff/sampler.toml``: match, 8 capacitors as
+       in the schematic (parallel units as one); the planted tab fault
+       leaves four units floating and fails it.
 
 5. Cases of the review of the first landing
 ===========================================

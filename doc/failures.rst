@@ -866,3 +866,38 @@ Run
    5.1%, 1.25%, 0.58%, 0.48%, 0.31% and 0.51% worst, then 0.004% (typ),
    0.085% (slow), 0.03% (cold) and 0.05% (fast).
 >>>>>>> Stashed changes
+
+23. Sampling THD of the drawn network at -39 dBc
+================================================
+
+Symptom
+   On the extracted network the sampler bench read THD -58.2 dBc at typ,
+   -50.9 at slow, -38.9 at cold and -42.4 at fast, against -63.2 to -73.1
+   dBc on the schematic and the row's -52 dBc. The image stayed at -54.9
+   to -61.7 dBc, inside its -50 dBc.
+
+Cause
+   The control nets that run the length of the channel carry 30 to 80 fF
+   of wiring (boost 77 fF, idle_a 79 fF, the master's hold 70 fF), and
+   the delay chains 20 to 45 fF, against 1 to 5 fF of gate load that their
+   0.3 to 2 um devices were sized for. At cold the slave boost's rest_late
+   fell 2.25 ns later than on the schematic, after the boost gate had
+   risen, so the bottom-plate switches overlapped and pulled mp to 0.09 V,
+   and the slave gate reached its boosted level 4 ns late. At fast the
+   hold node after the slave opens differed from the schematic by up to
+   50 mV from sample to sample.
+
+Fix
+   Not found in this landing. The logic's own nets moved to rows next to
+   the bottom row (delay nets 20 to 45 fF down to 6 to 21 fF), with no
+   change in THD (-39.1 at cold, -42.7 at fast). Drivers of the long
+   control nets at two to three times their width gave -39.9 dBc at cold
+   and -51.7 at fast. The converter's benches keep simulating the
+   schematic, and sampler_extracted stays on the pending list.
+
+Run
+   ``signoff sim signoff/athwart.toml sampler --corner typ,slow,cold,fast``
+   with the layout key set, in build/exp/sampler_ext3 and sampler_ext4,
+   and the upsized drivers in a copy (build/exp/up1 there), on
+   2026-12-20; a 200 ns cut of the bench at fast with the inner nodes
+   written, schematic against extraction.

@@ -478,14 +478,32 @@ dict for {net r} $upper_rows {
     dict set track_y $net [row_y [expr {$half_middle + 0.5 + $r}]]
     dict set track_y [twin $net] [row_y [expr {-($half_middle + 0.5 + $r)}]]
 }
-# The logic's own nets take rows of their own next to the bottom row, so
-# that its small gates drive short columns; the top row faces as many empty
-# rows, to keep both rows mirrored about the centre line.
-lassign [pack $logic_only] logic_rows n_logic
-dict for {net r} $logic_rows {
-    dict set track_y $net [row_y [expr {-($half_middle + 0.5 + $n_upper + $n_logic - 1 - $r)}]]
+set logic_rows {}
+set n_logic 0
+if {[llength $logic_only] > 0} {
+    # place each logic net in the first lower row free over its span
+    set busy {}
+    dict for {net r} $upper_rows { dict lappend busy $r [span $net] }
+    foreach net [lsort $logic_only] {
+        lassign [span $net] lo hi
+        set r 0
+        while {1} {
+            set clear 1
+            if {[dict exists $busy $r]} {
+                foreach s [dict get $busy $r] {
+                    lassign $s a b
+                    if {!($hi + 0.6 < $a || $lo > $b + 0.6)} { set clear 0; break }
+                }
+            }
+            if {$clear} { break }
+            incr r
+        }
+        dict lappend busy $r [list $lo $hi]
+        dict set track_y $net [row_y [expr {-($half_middle + 0.5 + $r)}]]
+        if {$r + 1 > $n_logic} { set n_logic [expr {$r + 1}] }
+    }
 }
-set n_side [expr {$n_upper + $n_logic}]
+set n_side [expr {max($n_upper, $n_logic)}]
 set edge [expr {($half_middle + 0.5 + $n_side) * $track + 0.8}]
 
 # ============================================================================
