@@ -833,8 +833,12 @@ Fix
    Multi-finger devices strap their drain and their source strips with
    two Metal4 bars and send one column per net. Analog tracks have an
    empty row on each side. The shared slave boost is 24 um square
-   (870 fF). Channel logic and the boost NAND sit next to the slaves on
-   both sides, so idle_a and idle_b reach the NAND alike.
+   (870 fF), which raises the schematic's bootstrap stress to 1.35 to
+   1.44 V (sampler_stress, still on the pending list). Channel logic and
+   the boost NAND sit next to the slaves on both sides, so idle_a and
+   idle_b reach the NAND alike. At 16 um the drawn network still read
+   0.80% (slow) and 1.77% (cold) gain mismatch with every wiring change
+   below in place.
 
 Run
    ``signoff run signoff/sampler.toml --only spec`` after each step:

@@ -714,6 +714,6 @@ foreach port $ports {
     incr index
 }
 
-puts "sampler: rows $n_upper upper, $n_both middle, $n_logic logic; [format %.1f $width] um wide, [format %.1f [expr {2 * ($cap_base + 2 * $unit_pitch)}]] um tall, [llength $devices] devices"
+puts "sampler: rows $n_upper upper, $n_both middle, $n_logic logic; [format %.1f $width] um of device rows, [llength $devices] devices"
 gds write $out_dir/sampler.gds
 quit -noprompt

@@ -31,8 +31,10 @@ Sections II and III).
 ## 1. Results
 
 The figures below come from the CI run of `signoff run signoff/athwart.toml`
-on 2026-12-20, on transistors, with the leaf cells simulated from their
-schematics (no layout yet, see `signoff/pending`). "Seeds" are signoff's
+and `signoff run signoff/sampler.toml` on 2026-12-20, on transistors. The
+last column says whether a figure comes from the schematic or from the
+extracted layout. Only the sampling network is drawn, and the converter's
+benches still simulate its schematic (see section 2). "Seeds" are signoff's
 fixed mismatch samples of each corner.
 
 | row | limit | result | corners | source |
@@ -51,12 +53,17 @@ fixed mismatch samples of each corner.
 | decisions lost in reset or of wrong sign (own rows) | 0 | 0 and 0 | all four | schematic |
 | comparator offset, 8 seeds (comparator_offset, own row) | at most 3 LSB | 1.46 LSB worst | typ | schematic |
 | CDAC settling to 0.25 LSB (cdac_settling, own row) | at most 0.46 ns | 0.23 (fast) to 0.44 ns (cold) | all four | schematic |
+| channel gain mismatch of the drawn sampling network, ideal equal loads (gain_mismatch, own row) | at most 0.2% | 0.085% worst (slow), 0.004% at typ | all four | extracted |
+| DRC (kit's KLayout deck) and LVS of the drawn sampling network | clean, match | clean, match | | drawn layout |
+| sampling THD on the extracted network (outside CI) | at most -52 dBc | -39.1 dBc (cold), -42.7 (fast), -50.8 (slow), not met | slow, cold, fast | extracted |
 | model against transistors (model_agreement) | within 1.5 dB | not built | typ | |
 | sequencer bench, reset test, route, setup, hold (seq_*) | 0 failures, 0 unknowns, 0 violations, slack 0 | not built | | |
 
 The sampling THD and image rows are specified on the extracted sampling
-network. Their figures here are from the schematic, and the rows stay open
-until the drawn network is simulated in its own configuration.
+network. The network is drawn and its own configuration passes, but on its
+extraction the THD misses the row at slow, cold and fast (section 2), so
+the THD and image figures above come from the schematic and
+sampler_extracted stays on the pending list.
 
 The spectrum of the typical run (`doc/spectrum_typ.png`, written by
 `scripts/plot_spectrum.py` from that run's codes) is shown below.
@@ -66,7 +73,44 @@ The spectrum of the typical run (`doc/spectrum_typ.png`, written by
 Every row of the specification that is not met yet, and every part not
 built yet, is listed in `signoff/pending`, which `make check` prints last.
 
-## 2. Run time
+## 2. Drawn sampling network
+
+The sampling network (master switch, slave pair, boost and hold
+capacitors) is drawn by one Magic script, `layout/sampler.tcl`, from the
+kit's device generators. The p half sits in the top row and the n half is
+its mirror image in the bottom row, with one routing channel between them.
+Every drain, source, gate and body rises straight into the channel and
+lands on its net's Metal3 track, and multi-finger devices strap their
+strips first. Both slave switches of a polarity are one device with
+interdigitated fingers (A B B A). The hold capacitors of A and B are two
+units each in a common centroid (A over B, B over A) beside the two boost
+capacitors, and the hold tracks of A and B run over the same extent
+between vss shields. `make layouts` writes `build/gds/sampler.gds`, and
+`scripts/plot_layout.py` drew the picture below from it.
+
+![drawn sampling network](doc/sampler_layout.png)
+
+The table below gives the drawn cell's figures from `signoff run
+signoff/sampler.toml` in the CI run of 2026-12-20.
+
+| figure | value |
+|---|---|
+| area (bounding box) | 45,420 um2 (377.8 x 120.2 um) |
+| wiring capacitance, all nets (Magic, capacitance only) | 2,761 fF |
+| hold node wiring, A and B | 128 and 126 fF, 86 fF of it to the vss shields |
+| devices | 172 MOS, 12 MIM capacitors |
+
+The drawn network needs more margin than the schematic gave it. Its
+first extraction lost channel A's sample at cold, and the fix is in the
+circuit as well as the drawing: the shared slave boost capacitor is now
+24 um square (870 fF) against the 16 um of the schematic-only design
+(`doc/failures.rst`, notes 19 to 22). Its sampling THD on the extraction
+is still short of the row at slow, cold and fast, because 30 to 80 fF of
+wiring on the control nets slow the small gates of the bootstrap logic
+(note 23). The converter's benches therefore simulate the schematic until
+the extracted network meets sampling_thd.
+
+## 3. Run time
 
 Each ngspice run uses one thread. The table below gives the CPU time of
 every run of that CI run (ngspice's analysis time, with eight runs sharing
@@ -98,7 +142,7 @@ sampler run 9.3 to 10.6, while in CI eight adc_sine or sampler runs ran at
 once. A 2-core machine would need between about 120 and 165 minutes, so
 CI may not finish there within its 120 minutes.
 
-## 3. Quick start
+## 4. Quick start
 
 Two commands do all the set-up on a fresh machine of this kind (IHP SG13G2
 PDK under `$PDK_ROOT`, ngspice, xschem, Verilator and `signoff` on the path).
@@ -117,7 +161,7 @@ runs stay outside CI, and their results are recorded in
 | `make crossed` | the block benches at the crossed corners of `corners/crossed.toml` (fast MOS at 1.08 V and 105 C, slow MOS at 1.32 V and 0 C, skewed MOS, passives against transistors) |
 | `make wake-sweep` | adc_wake at typ with the power-down release at each of the five clk edges of a sampling period |
 
-## 4. Pins
+## 5. Pins
 
 The macro's pins are listed in the table below. The analog blocks and the
 sequencer share clk, and the sequencer's outputs drive the analog blocks
@@ -143,26 +187,30 @@ The window is the setup and hold of sg13g2_dfrbpq_1 from the kit's Liberty
 with the spread of a two-level clock tree at the slow and fast corners, and
 the sequencer's flow will confirm it.
 
-## 5. Sign-off
+## 6. Sign-off
 
 The project needs `signoff`, the sign-off command installed on these
 machines, which simulates every bench of `signoff/athwart.toml` at the
 typical, slow, cold and fast corners (with fixed mismatch seeds where a row
 asks for them) and holds each figure to the locked limits of
-`signoff/athwart.limits.toml`. Its last line is the verdict, and only
+`signoff/athwart.limits.toml`. `signoff/sampler.toml` holds the drawn
+sampling network to the kit's DRC deck, to LVS against its schematic and
+to its own gain row on the extraction, and plants a layout fault that LVS
+must catch. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is
 on the pending list. The project writes no check of its own for what
 `signoff` judges. While designing, one bench at one corner runs with
 `signoff sim signoff/athwart.toml BENCH --corner typ`.
 
-## 6. Contents
+## 7. Contents
 
 The source tree is laid out as follows.
 
 | path | contents |
 |---|---|
 | `cells/` | xschem leaf cells: `master_switch`, `slave_pair`, `cdac` (written by `scripts/gen_cdac.py`), `comparator` |
-| `spice/` | hand-written levels above: `sampler.spice`, `athwart_core.spice` |
+| `layout/` | Magic script of the drawn sampling network |
+| `spice/` | hand-written levels above: `sampler.spice` (the drawn cell's top, holding both children), `athwart_core.spice` |
 | `rtl/` | sequencer `athwart_seq.sv`, its channel `athwart_sar.sv` and the d_cosim wrapper |
 | `benches/` | ngspice testbenches and the shared harness of the whole converter |
 | `scripts/` | measurement code (capture, spectrum, stress) and bench post-processing |
@@ -171,7 +219,7 @@ The source tree is laid out as follows.
 | `corners/` | crossed-corner configuration for runs outside CI |
 | `doc/` | design review, design failures log and the runs outside CI |
 
-## 7. Notes
+## 8. Notes
 
 The whole-converter decks use the trapezoidal method with `xtrtol=7` and
 `xmu=0.49`, a 0.1 ns maximum step and 1 ps bridge edges. Failure note 7 in
@@ -182,5 +230,5 @@ The sequencer's delay in the co-simulation is the kit's Liberty sum from
 the clk pin through an inverter, two clock-tree buffers and
 sg13g2_dfrbpq_1, with a 5% derate (0.63, 0.41 and 0.27 ns at 1.08, 1.20
 and 1.32 V), and a transistor-level sg13g2_buf_2 follows it. The sequencer's
-OpenROAD flow, its own benches, the real-number model and the drawn sampling
-network are not built yet and stand on the pending list.
+OpenROAD flow, its own benches and the real-number model are not built yet
+and stand on the pending list.
