@@ -25,7 +25,9 @@ vpd   pd_src   0  0
 * ngspice drops trtol to 1 for a circuit with XSPICE devices, and xtrtol
 * puts it back to 7. Trap takes about a fifth fewer points than gear, and
 * xmu 0.49 damps its ringing, which stopped a run with "timestep too small".
-.options method=trap xtrtol=7 xmu=0.49 reltol=1e-3
+* The 1 Gohm leak on every node, as in the sampler bench, lets two mismatch
+* seeds start and finish that stopped without it (doc/failures.rst, note 24).
+.options method=trap xtrtol=7 xmu=0.49 reltol=1e-3 rshunt=1e9
 
 * ----------------------------------------------------------------------------
 * Run

@@ -905,3 +905,28 @@ Run
    and the upsized drivers in a copy (build/exp/up1 there), on
    2026-12-20; a 200 ns cut of the bench at fast with the inner nodes
    written, schematic against extraction.
+
+24. Two whole-converter seeds stopped with "timestep too small"
+===============================================================
+
+Symptom
+   In the CI run of 2026-12-20 that first had the two-unit hold
+   capacitors and the 24 um slave boost, adc_sine stopped at cold, seed 2,
+   on its initial time point, and at typ, seed 2, at 466 ns, both with
+   "timestep too small". The other seven runs converted (49.1 dB at typ).
+
+Cause
+   Splitting the hold capacitors adds mismatch draws, so seed 2 draws a
+   new set of values. The bootstrap's boost, hold and selector nodes have
+   no DC path, which the sampler bench already met at cold. Gear with the
+   same tolerances stopped at the same initial point at cold.
+
+Fix
+   The deck gives every node a 1 Gohm leak (``rshunt=1e9``), as the
+   sampler bench does. It moves a held sample by about 20 uV a period.
+
+Run
+   ``signoff sim`` of adc_sine at typ and cold with two seeds, in
+   build/exp/ts: with the leak, 49.1 dB (typ, seed 2) and 49.9 dB (cold,
+   seed 2), and the nominal runs unchanged (49.094 dB at typ); with gear,
+   cold seed 2 stopped again.
