@@ -193,9 +193,9 @@ the converter's benches do not simulate the drawn network yet.
        shorter adc_wake and adc_pd runs, and faults aimed at short
        benches. The README's run table gives the CPU minutes of every run
        and their sum.
-     - README run table from the CI run of 2026-12-20: adc_sine 13.9 to
-       16.7 CPU-minutes a run, 327 in all (455 before). Still over the
-       budget, on the pending list as run_cost.
+     - README run table from the CI run of 2026-12-20: adc_sine 7.2 to
+       8.5 CPU-minutes a run, 149.4 in all (455 at the first landing, 284
+       and 327 in the previous landing's CI runs).
    * - 12
      - ``.ic`` on inner sampler nets from the harness would not reach the
        extracted netlist, so every adc_wake run would be void.
@@ -218,7 +218,7 @@ the converter's benches do not simulate the drawn network yet.
        0.27 ns), the CDAC settles within what remains, and the own row
        cdac_settling is 0.46 ns. The flow will constrain the same path.
      - CI run of 2026-12-20 with the Liberty delays: cdac_settle 0.23 to
-       0.44 ns, adc_sine 48.2 to 49.8 dB at every corner and seed. Pending
+       0.44 ns, adc_sine 47.8 to 50.2 dB at every corner and seed. Pending
        key seq_flow_loop for the flow.
    * - 14
      - A common centroid splits each hold capacitor into units, which the
@@ -253,15 +253,16 @@ worked in this landing, each with the run that covers it.
      - Settings of failure note 7, recorded word by word against the
        landed ones. adc_wake ends both runs at the fourth instant's word.
      - Note 7 of doc/failures.rst (564 s against 1,587 s, no word moved by
-       more than 1 LSB) and the README run table. Still over 12
-       CPU-minutes a run in CI (run_cost on the pending list).
+       more than 1 LSB) and the README run table: at most 8.5 CPU-minutes
+       a run and 149.4 in all in the CI run of 2026-12-20.
    * - 2
      - sampler_stress (1.32 V) was unmet at 1.37 to 1.48 V.
      - open, out of reach
-     - Three attempts (failure note 6). The kept design meets the row at
-       slow and cold and reads 1.418 V at fast. The bound equals the
-       highest supply, and the port buffers overshoot to 1.37 V there.
-     - sampler in the CI run of 2026-12-20: 1.245 V (slow) to 1.418 V
+     - Three attempts (failure note 6). The bound equals the highest
+       supply, and the port buffers overshoot to 1.37 V at fast. The
+       shared slave boost grew to 24 um for the drawn network (note 21),
+       which took slow and cold over the bound as well.
+     - sampler in the CI run of 2026-12-20: 1.351 V (slow) to 1.436 V
        (fast); sampler_stress on the pending list.
    * - 3
      - A release 0.7 ns before an instant gave first_valid_instant = 5.
@@ -277,7 +278,7 @@ worked in this landing, each with the run that covers it.
      - Liberty-based sequencer delays and a faster CDAC (failure notes 11
        and 12).
      - CI run of 2026-12-20: cdac_settling 0.23 to 0.44 ns (row 0.46 ns),
-       sndr_corners 48.2 dB worst.
+       sndr_corners 47.8 dB worst.
    * - 5
      - The comparator's minimum-length input pair gave up to 7.1 LSB of
        channel offset, half the code range left above a -1 dBFS tone.
@@ -286,5 +287,6 @@ worked in this landing, each with the run that covers it.
        and longer latch devices halve the sigma (failure note 14). At
        fast one seed still reads 4.19 LSB.
      - comparator_offset in the CI run of 2026-12-20: 1.46 LSB worst of 8
-       seeds at typ. Channel offsets in adc_sine up to 2.8 LSB (fast,
-       seed 1), against 7.1 LSB before.
+       seeds at typ. Channel offsets in adc_sine up to 4.9 LSB (fast,
+       seed 2), against 7.1 LSB before; the split hold capacitors add
+       mismatch draws, so each seed of the converter draws anew.

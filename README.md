@@ -39,16 +39,16 @@ fixed mismatch samples of each corner.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| SNDR, 64-sample sine, offsets subtracted (sndr_typ) | at least 44 dB | 48.9 dB | typ | transistors, schematic |
-| SNDR at every corner, two seeds (sndr_corners) | at least 40 dB | 48.2 dB worst (typ, seed 1), 48.2 to 49.8 dB | typ, slow, cold, fast | transistors, schematic |
-| channel offset before trim, A and B | reported | 0.00 and 0.00 LSB, up to 2.8 LSB on a seed (fast) | all four | transistors, schematic |
-| analog power, vdda, vrefp and vrefn (analog_power) | at most 2 mW | 0.388 mW | typ | transistors, schematic |
+| SNDR, 64-sample sine, offsets subtracted (sndr_typ) | at least 44 dB | 49.1 dB | typ | transistors, schematic |
+| SNDR at every corner, two seeds (sndr_corners) | at least 40 dB | 47.8 dB worst (slow, seed 2), 47.8 to 50.2 dB | typ, slow, cold, fast | transistors, schematic |
+| channel offset before trim, A and B | reported | 0.03 and 0.00 LSB, up to 4.9 LSB on a seed (fast) | all four | transistors, schematic |
+| analog power, vdda, vrefp and vrefn (analog_power) | at most 2 mW | 0.394 mW | typ | transistors, schematic |
 | fourth sample after power-down release (wake_error) | at most 1 LSB | 0 LSB (codes 238 to 240 at 0.85 V) | all four | transistors, schematic |
 | first valid word after release, worst release phase (wake_first_valid, own row) | 4th instant | 4th | all four | transistors, schematic |
 | power-down current of the analog blocks (pd_current) | at most 5 uA | 2.15 uA | fast | transistors, schematic |
-| sampling THD at the top plates (sampling_thd) | at most -52 dBc | -63.2 dBc worst (cold), -73.1 at typ | all four | schematic |
-| image spur, slave_a 50 ps late, 8 seeds (image_spur) | at most -50 dBc (stretch -58) | -69.7 dBc worst of 8 seeds | slow | schematic |
-| bootstrap device stress (sampler_stress, own row) | at most 1.32 V | 1.418 V (fast), 1.332 V (typ), not met; 1.245 V (slow), 1.315 V (cold) | all four | schematic |
+| sampling THD at the top plates (sampling_thd) | at most -52 dBc | -67.4 dBc worst (fast), -70.1 at typ | all four | schematic |
+| image spur, slave_a 50 ps late, 8 seeds (image_spur) | at most -50 dBc (stretch -58) | -69.2 dBc worst of 8 seeds | slow | schematic |
+| bootstrap device stress (sampler_stress, own row) | at most 1.32 V | 1.436 V (fast), 1.423 V (cold), 1.374 V (typ), 1.351 V (slow), not met | all four | schematic |
 | comparator decision at 2 mV (comparator_decision, own row) | at most 1.25 ns | 0.36 (fast) to 0.88 ns (cold) | all four | schematic |
 | decisions lost in reset or of wrong sign (own rows) | 0 | 0 and 0 | all four | schematic |
 | comparator offset, 8 seeds (comparator_offset, own row) | at most 3 LSB | 1.46 LSB worst | typ | schematic |
@@ -113,34 +113,33 @@ the extracted network meets sampling_thd.
 ## 3. Run time
 
 Each ngspice run uses one thread. The table below gives the CPU time of
-every run of that CI run (ngspice's analysis time, with eight runs sharing
-eight cores) and their sum, from which the time on a smaller machine can be
-read off.
+every run of the CI run of 2026-12-20 (ngspice's analysis time, with up to
+eight runs sharing eight cores) and their sum, from which the time on a
+smaller machine can be read off.
 
-| bench | runs | CPU-min per run | CPU-min |
-|---|---|---|---|
-| adc_sine | 9 | 13.9 to 16.7 (16.6 at typ) | 139.6 |
-| sampler | 12 | 12.4 to 13.9 | 154.3 |
-| comparator_offset | 8 | 1.7 to 2.1 | 15.6 |
-| adc_wake (two transients) | 4 | 1.6 to 2.2 | 7.4 |
-| comparator | 4 | 1.5 to 2.1 | 7.2 |
-| cdac_settle | 4 | 0.4 to 0.5 | 1.7 |
-| adc_pd | 1 | 0.6 | 0.6 |
-| planted fault (adc_pd at fast) | 1 | 0.6 | 0.6 |
-| total | 43 | | 327 |
+| configuration | bench | runs | CPU-min per run | CPU-min |
+|---|---|---|---|---|
+| athwart | adc_sine | 9 | 7.2 to 8.5 (8.5 at typ) | 69.5 |
+| athwart | sampler | 12 | 4.6 to 5.2 | 59.2 |
+| athwart | comparator_offset | 8 | 0.9 to 1.2 | 8.2 |
+| athwart | adc_wake (two transients) | 4 | 0.9 to 1.1 | 3.8 |
+| athwart | comparator | 4 | 0.8 to 0.9 | 3.4 |
+| athwart | cdac_settle | 4 | 0.2 to 0.3 | 1.1 |
+| athwart | adc_pd | 1 | 0.3 | 0.3 |
+| athwart | planted fault (adc_pd at fast) | 1 | 0.5 | 0.5 |
+| sampler | sampler_gain (extracted network) | 4 | 0.8 to 0.9 | 3.4 |
+| total | | 47 | | 149.4 |
 
-The total is 327 CPU-minutes, and the CI run took 45 minutes on 8 cores,
-44 of them in the benches, against 455 CPU-minutes and 62 minutes for the
-first landing's CI. A second CI run of the same revision, with every figure
-of section 1 the same, took 284 CPU-minutes (adc_sine 11.4 to 14.4) and
-38 minutes in the benches. Each
-whole-converter run is still over its budget of 12 CPU-minutes, and the sum
-is over 220, so both stand on the pending list (run_cost). The figures
-depend on what shares the machine. With the other benches of the block
-runs beside it, the same typical adc_sine run took 12.4 CPU-minutes and a
-sampler run 9.3 to 10.6, while in CI eight adc_sine or sampler runs ran at
-once. A 2-core machine would need between about 120 and 165 minutes, so
-CI may not finish there within its 120 minutes.
+The CPU total is 149.4 CPU-minutes, under the budget of 200 (and the
+220 that the plan set), and each whole-converter run took at most 8.5
+CPU-minutes against its 12. The sampler configuration's DRC, LVS,
+extraction and the LVS of its planted fault took about half a minute of
+wall time besides its simulations. The whole CI run took 26 minutes on 8
+cores. The previous landing's CI runs of the same benches took 284 and
+327 CPU-minutes; the sampler bench now runs at reltol 2e-4 (failure note
+17) and saves fewer nodes, which accounts for about a fifth of its time,
+and the rest of the difference comes from the machine that ran them. A
+2-core machine would need about 75 minutes for the benches.
 
 ## 4. Quick start
 
