@@ -5,11 +5,12 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sampler.tcl
 #
 # Two device rows face one routing channel. The p half sits in the top row and
-# the n half is its mirror image in the bottom row; the control logic sits in
-# the bottom row at both ends. Every terminal rises straight into the channel
-# (S/D on Metal4, gates and bodies on Metal2) and lands on its net's Metal3
-# track. The capacitors sit beyond each row on Metal5 and TopMetal1 and drop
-# on Metal5 columns.
+# the n half is its mirror image in the bottom row. The logic, shared by both
+# halves, sits in the bottom row alone, beside the devices it drives, with
+# the top row left empty above it. Every terminal rises straight into the
+# channel (S/D on Metal4, gates and bodies on Metal2) and lands on its net's
+# Metal3 track. The capacitors sit beyond each row on Metal5 and TopMetal1
+# and drop on Metal5 columns.
 
 set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/gds"}]
 file mkdir $out_dir
