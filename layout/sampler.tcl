@@ -427,8 +427,7 @@ dict for {net used} $sides {
     }
 }
 
-# upper nets and their twins first, then the logic's own nets below. The
-# slave's nets take the rows next to the devices, each between empty rows.
+# Upper nets first, their twins mirrored below, then the logic's own nets.
 # Every analog track has an empty row on each side, so that a boosted or
 # kicked net never runs beside a floating one at minimum space.
 set quiet {hold_b_p hold_a_p mp gate_b_p gate_a_p}
@@ -443,7 +442,7 @@ set n_upper [expr {2 * $n_packed}]
 # mp columns end before the hold columns go on, so each hold column runs
 # beside them for the same length in A and in B.
 set quiet_base $n_upper
-foreach net {hold_b_p hold_a_p mp gate_b_p gate_a_p} offset {2 4 8 10 12} {
+foreach net $quiet offset {2 4 8 10 12} {
     dict set upper_rows $net [expr {$n_upper + $offset}]
 }
 incr n_upper 14
@@ -455,12 +454,9 @@ foreach net $lower {
 }
 lassign [pack $both] both_rows n_both
 
-set track_y {}
-set power_rows 4
-set n_middle [expr {$n_both + $power_rows}]
 # rows counted from the channel centre line
-set mid 0.0
-proc row_y {offset} { return [expr {$::mid + $offset * $::track}] }
+set track_y {}
+proc row_y {offset} { return [expr {$offset * $::track}] }
 
 # middle: vss and vdda as double-width tracks around the centre line
 dict set track_y vss  [row_y -1.0]
@@ -472,19 +468,19 @@ dict for {net r} $both_rows {
 }
 set half_middle [expr {($n_both + 1) / 2.0 + 2.5}]
 
-# logic nets share rows with mirrored n nets where the x ranges allow
-set lower_nets {}
-foreach u $upper { lappend lower_nets [twin $u] }
 dict for {net r} $upper_rows {
     dict set track_y $net [row_y [expr {$half_middle + 0.5 + $r}]]
     dict set track_y [twin $net] [row_y [expr {-($half_middle + 0.5 + $r)}]]
 }
-set logic_rows {}
+
+# Logic nets share rows with the mirrored n nets where the x ranges allow,
+# each in the first lower row free over its span; the shield rows count as
+# taken over their whole length.
 set n_logic 0
 if {[llength $logic_only] > 0} {
-    # place each logic net in the first lower row free over its span
     set busy {}
     dict for {net r} $upper_rows { dict lappend busy $r [span $net] }
+    foreach offset {1 3 5} { dict lappend busy [expr {$quiet_base + $offset}] {-1e9 1e9} }
     foreach net [lsort $logic_only] {
         lassign [span $net] lo hi
         set r 0
