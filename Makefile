@@ -13,10 +13,13 @@ RTL        := rtl/athwart_seq_cosim.v rtl/athwart_seq.sv rtl/athwart_sar.sv
 COSIM      := $(BUILD)/cosim/athwart_seq_cosim.so
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS    := $(BUILD)/gds/sampler.gds
+MODEL_SRC  := rtl/athwart_seq.sv rtl/athwart_sar.sv model/athwart_analog.sv \
+              model/athwart_model.sv model/athwart_model_tb.sv
+MODEL      := $(BUILD)/model/athwart_model_tb
 
-.PHONY: all netlists layouts cosim test check demo crossed wake-sweep clean
+.PHONY: all netlists layouts cosim model test check demo crossed wake-sweep clean
 
-all: netlists layouts cosim
+all: netlists layouts cosim model
 
 # ----------------------------------------------------------------------------
 # Leaf cell netlists from the xschem schematics
@@ -62,6 +65,21 @@ $(COSIM): $(RTL)
 	@# the d_cosim node lists in benches/harness.spice follow this order
 	@grep VL_DATA $(@D)/athwart_seq_cosim_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ' \
 	    | grep -qx 'word drive ' || { echo "unexpected d_cosim output order"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Real-number model on the tone testbench, compiled by Verilator
+# ----------------------------------------------------------------------------
+
+model: $(MODEL)
+
+# the RTL carries no timescale, so the model's is given on the command line
+$(MODEL): $(MODEL_SRC)
+	@rm -rf $(@D) && mkdir -p $(@D)
+	verilator --binary --timing -O2 --timescale 1ps/1fs -Wno-fatal -Wno-lint \
+	    -Wno-style -Wno-ZERODLY --top-module athwart_model_tb -Mdir $(@D)/obj \
+	    -o $(abspath $@) $(MODEL_SRC) > $(@D)/verilator.log 2>&1 \
+	    || { tail -20 $(@D)/verilator.log; exit 1; }
+	@test -x $@ || { tail -20 $(@D)/verilator.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Own tests, sign-off and demo
