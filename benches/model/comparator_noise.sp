@@ -1,0 +1,120 @@
+* ----------------------------------------------------------------------------
+* comparator_noise.sp  comparator input-referred noise, estimated from .noise
+* ----------------------------------------------------------------------------
+
+* ngspice has no periodic noise analysis, so the noise of a decision is
+* estimated in two parts. A .noise analysis gives the input-referred density
+* with the StrongARM frozen early in its integration phase: clk and cmpen
+* high, both inputs at the 0.3 V common mode, and the drains and outputs of
+* the StrongARM held at vdd/4 and 0 V (where they pass at the start of
+* integration) through 1 H inductors, so that at noise frequencies they float
+* on their own capacitance as they do while integrating. A transient gives
+* the integration time T, from the clock gate switching the tail on (fire_b
+* falling through vdd/2) to the outputs' common mode reaching vdd/4, where
+* the NMOS pair takes over and regenerates. block_runs.py then integrates
+* the density from 1 MHz upwards, weighted by the sinc^2 of a T-long
+* integration window (noise bandwidth 1/(2T)); slower noise stays within
+* one 64-sample record and shows there as offset.
+
+* ============================================================================
+* Supplies and common mode
+* ============================================================================
+
+Vdda     vdda      0  {vdd}
+Vddd     vddd      0  {vddd}
+Vcommon  common    0  0.3
+Vhigh    high_in   0  {vddd}
+
+Xbhigh   high   high_in   vddd 0 sg13g2_buf_2
+
+* ============================================================================
+* Comparator for the integration time
+* ============================================================================
+
+Vclk     clk_in    0  PULSE(0 {vddd} 0.5n 20p 20p 1.23n 2.5n)
+Xbclk    clk    clk_in    vddd 0 sg13g2_buf_2
+
+Xtiming  common common clk high 0 timing_p timing_n vdda 0 comparator
+Xld_t_p  load_t_p timing_p vddd 0 sg13g2_inv_1
+Xld_t_n  load_t_n timing_n vddd 0 sg13g2_inv_1
+
+* ============================================================================
+* Comparator frozen in its integration phase
+* ============================================================================
+
+Vdiff    noise_p  common  DC 0 AC 1
+Xnoise   noise_p common high high 0 noise_cmp_p noise_cmp_n vdda 0 comparator
+Xld_n_p  load_n_p noise_cmp_p vddd 0 sg13g2_inv_1
+Xld_n_n  load_n_n noise_cmp_n vddd 0 sg13g2_inv_1
+
+* The inductors reach nets inside the cell by their flattened names. A net
+* renamed in comparator.sch would leave them on a new, unconnected net, which
+* the check on the hold current below catches.
+Vhold_d  hold_drain   0  {vdd/4}
+Vhold_h  hold_high    0  {vdd}
+Ld_a     xnoise.drain_a  hold_drain  1
+Ld_b     xnoise.drain_b  hold_drain  1
+Lo_a     xnoise.out_a    0           1
+Lo_b     xnoise.out_b    0           1
+
+* the SR latch is held in one state, away from its metastable point
+Lc_p     noise_cmp_p  0          1
+Lc_n     noise_cmp_n  hold_high  1
+
+.ic v(timing_p)=0
+
+.option method=gear reltol=1e-4
+
+.control
+let failed = 0
+
+* ============================================================================
+* Integration time
+* ============================================================================
+
+* The holds are shorted for the transient, because 1 H there makes the
+* frozen comparator stiff enough to stop it at its first steps.
+foreach hold ld_a ld_b lo_a lo_b lc_p lc_n
+  alter $hold = 1e-9
+end
+tran 2p 2n
+meas tran supply find v(vddd) at=0.1n
+let half    = supply / 2
+let quarter = supply / 4
+let t_clk   = 99
+let t_on    = 99
+let t_end   = 99
+let output_common = (v(xtiming.out_a) + v(xtiming.out_b)) / 2
+meas tran t_clk when v(clk)=$&half rise=1
+meas tran t_on when v(xtiming.fire_b)=$&half fall=1 td=$&t_clk
+meas tran t_end when output_common=$&quarter rise=1 td=$&t_on
+let window = t_end - t_on
+if (t_end gt 1) or (window le 0)
+  let failed = failed + 1
+end
+set window = "$&window"
+
+* ============================================================================
+* Input-referred density
+* ============================================================================
+
+foreach hold ld_a ld_b lo_a lo_b lc_p lc_n
+  alter $hold = 1
+end
+op
+let hold_current = abs(i(vhold_d))
+if hold_current lt 1e-6
+  let failed = failed + 1
+end
+set failed = "$&failed"
+
+noise v(xnoise.drain_b, xnoise.drain_a) vdiff dec 50 1meg 100g
+setplot noise1
+wrdata noise_spectrum.txt inoise_spectrum
+
+if $failed eq 0
+  echo cmp_noise_window_s = $window
+else
+  echo measurement failed $failed times
+end
+.endc
