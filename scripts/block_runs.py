@@ -14,40 +14,16 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT   = Path(__file__).resolve().parent.parent
 BODIES = ROOT / "benches" / "model"
 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI_DIR = "ihp-sg13g2/libs.tech/ngspice/osdi"
 OSDI     = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
-# ============================================================================
-# Blocks and the figures that each body prints
-# ============================================================================
-
-
-@dataclass(frozen=True)
-class Block:
-    body: str
-    figures: tuple
-    post: object = None
-
-
 CHANNELS = ("a", "b")
-
-BLOCKS = {
-    "cdac_weights": Block(
-        "cdac_weights.sp",
-        tuple(f"dac_weight_{c}_{k}" for c in CHANNELS for k in range(8))),
-    "comparator_model": Block(
-        "comparator_model.sp",
-        tuple(f"cmp_threshold_{c}_v" for c in CHANNELS)
-        + ("cmp_delay_s", "cmp_regen_s")),
-    "comparator_noise": Block(
-        "comparator_noise.sp",
-        ("cmp_noise_window_s",),
-        post=lambda folder, figures: noise_figures(folder, figures)),
-}
+BITS     = range(8)
+EDGES    = range(1, 5)
 
 
 class BlockRunError(RuntimeError):
@@ -69,6 +45,7 @@ ERROR_LINE = re.compile(
 
 
 def parse_figures(text, names):
+    """Values of the named `name = number` lines; each name must be there once."""
     values = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
@@ -99,16 +76,72 @@ def error_lines(text):
 
 
 # ============================================================================
-# Figure arithmetic shared with the decks
+# CDAC weights
+# ============================================================================
+
+def dac_weights(folder, printed):
+    """Decrease of top_p - top_n as each bit goes from 0 to 1."""
+    figures = {}
+    for channel in CHANNELS:
+        for bit in BITS:
+            before = printed[f"dac_before_{channel}_{bit}_v"]
+            after = printed[f"dac_after_{channel}_{bit}_v"]
+
+            # bit 7 is stepped from 1 to 0, the others from 0 to 1
+            weight = after - before if bit == 7 else before - after
+            if not weight > 0:
+                raise BlockRunError(f"bit {bit} of channel {channel} raises top_p - top_n")
+            figures[f"dac_weight_{channel}_{bit}"] = weight
+    return figures
+
+
+# ============================================================================
+# Comparator threshold, delay and regeneration
 # ============================================================================
 
 def regeneration_constant(delay_small, delay_large, overdrive_small, overdrive_large):
     """Regeneration time constant from the decision delays at two overdrives."""
     ratio = abs(overdrive_large) / abs(overdrive_small)
     if not ratio > 1:
-        raise ValueError("the large overdrive must exceed the small one")
+        raise BlockRunError("the large overdrive does not exceed the small one")
     return (delay_small - delay_large) / math.log(ratio)
 
+
+def comparator_figures(folder, printed):
+    """Both thresholds, and the worst 2 mV delay and time constant of both channels."""
+    figures = {}
+    delays = []
+    constants = []
+    for channel in CHANNELS:
+        low = printed[f"cmp_bracket_low_{channel}_v"]
+        high = printed[f"cmp_bracket_high_{channel}_v"]
+        if not low < high:
+            raise BlockRunError(f"channel {channel} decided 0 above an input that it decided 1")
+        threshold = (low + high) / 2
+        figures[f"cmp_threshold_{channel}_v"] = threshold
+
+        # edges 1 and 2 decide at +-2 mV about the threshold, 3 and 4 at +-0.2 mV
+        for large, small, sign in ((1, 3, 1), (2, 4, -1)):
+            overdrive_large = printed[f"cmp_input_{channel}_{large}_v"] - threshold
+            overdrive_small = printed[f"cmp_input_{channel}_{small}_v"] - threshold
+            delay_large = printed[f"cmp_delay_{channel}_{large}_s"]
+            delay_small = printed[f"cmp_delay_{channel}_{small}_s"]
+            if sign * overdrive_large <= 0 or sign * overdrive_small <= 0:
+                raise BlockRunError(f"channel {channel} saw an overdrive of the wrong sign")
+            if delay_large <= 0 or delay_small <= 0:
+                raise BlockRunError(f"channel {channel} has a delay of zero or less")
+            delays.append(delay_large)
+            constants.append(regeneration_constant(
+                delay_small, delay_large, overdrive_small, overdrive_large))
+
+    figures["cmp_delay_s"] = max(delays)
+    figures["cmp_regen_s"] = max(constants)
+    return figures
+
+
+# ============================================================================
+# Comparator noise
+# ============================================================================
 
 NOISE_LOW_HZ = 1e6
 NOISE_GRID   = 20000
@@ -131,14 +164,15 @@ def window_noise(frequency, density, window, low=NOISE_LOW_HZ):
     if low < frequency[0] or low >= frequency[-1]:
         raise ValueError("the lower bound lies outside the spectrum")
 
-    # log-log interpolation onto a fine grid, fine enough for the sinc^2 lobes
+    # log-log interpolation onto a grid fine enough for the sinc^2 lobes
     grid = np.geomspace(low, frequency[-1], NOISE_GRID)
     power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density ** 2)))
     weighted = power * np.sinc(grid * window) ** 2
     return math.sqrt(np.sum((weighted[1:] + weighted[:-1]) / 2 * np.diff(grid)))
 
 
-def noise_figures(folder, figures):
+def noise_figures(folder, printed):
+    """Input-referred rms noise, an estimate from the deck's .noise spectrum."""
     path = Path(folder) / "noise_spectrum.txt"
     if not path.is_file():
         raise BlockRunError(f"{path} is missing")
@@ -148,11 +182,48 @@ def noise_figures(folder, figures):
         raise BlockRunError(f"{path} is garbled: {error}") from None
     if table.shape[1] != 2:
         raise BlockRunError(f"{path} must hold two columns, frequency and density")
+    window = printed["cmp_noise_window_s"]
     try:
-        rms = window_noise(table[:, 0], table[:, 1], figures["cmp_noise_window_s"])
+        rms = window_noise(table[:, 0], table[:, 1], window)
     except ValueError as error:
         raise BlockRunError(f"{path}: {error}") from None
-    return {"cmp_noise_v": rms}
+    return {"cmp_noise_v": rms, "cmp_noise_window_s": window}
+
+
+# ============================================================================
+# Blocks and what their bodies print
+# ============================================================================
+
+@dataclass(frozen=True)
+class Block:
+    body: str
+    printed: tuple
+    figures: object
+
+
+BLOCKS = {
+    "cdac_weights": Block(
+        "cdac_weights.sp",
+        tuple(f"dac_{when}_{channel}_{bit}_v"
+              for channel in CHANNELS for bit in BITS for when in ("before", "after")),
+        dac_weights),
+    "comparator_model": Block(
+        "comparator_model.sp",
+        tuple(f"cmp_bracket_{end}_{channel}_v"
+              for channel in CHANNELS for end in ("low", "high"))
+        + tuple(f"cmp_{what}_{channel}_{edge}_{unit}"
+                for channel in CHANNELS for edge in EDGES
+                for what, unit in (("input", "v"), ("delay", "s"))),
+        comparator_figures),
+    "comparator_noise": Block(
+        "comparator_noise.sp",
+        ("cmp_noise_window_s",),
+        noise_figures),
+}
+
+NOTES = {
+    "comparator_noise": "cmp_noise_v is an estimate from .noise, differential at the top plates",
+}
 
 
 # ============================================================================
@@ -164,14 +235,13 @@ def pdk_root():
 
 
 def write_inputs(folder, name, header, netlist):
-    block = BLOCKS[name]
-    body = BODIES / block.body
+    body = BODIES / BLOCKS[name].body
     stdcells = pdk_root() / STDCELLS
     for path in (Path(header), Path(netlist), body, stdcells):
         if not path.is_file():
             raise BlockRunError(f"{path} does not exist")
 
-    corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
+    corner = os.environ.get("SIGNOFF_CORNER", "a corner not named")
     deck = [
         f"* {name} block run at {corner}",
         f".include {Path(header).resolve()}",
@@ -209,11 +279,10 @@ def run_block(name, run_dir, header, netlist):
     if errors:
         raise BlockRunError(f"{name}: {errors[0]} (see {folder}/run.log)")
     try:
-        figures = parse_figures(log, BLOCKS[name].figures)
+        printed = parse_figures(log, BLOCKS[name].printed)
+        figures = BLOCKS[name].figures(folder, printed)
     except BlockRunError as error:
         raise BlockRunError(f"{name}: {error} (see {folder}/run.log)") from None
-    if BLOCKS[name].post:
-        figures.update(BLOCKS[name].post(folder, figures))
     return figures, cpu
 
 
@@ -237,8 +306,8 @@ def main(argv=None):
             figures, cpu = run_block(name, args.dir, args.header, args.netlist)
             for figure, value in figures.items():
                 print(f"{figure} = {value:.6e}")
-            if name == "comparator_noise":
-                print("# cmp_noise_v is an estimate from .noise, differential at the top plates")
+            if name in NOTES:
+                print(f"# {NOTES[name]}")
             print(f"# {name} took {cpu:.1f} s of CPU")
     except BlockRunError as error:
         print(f"block run failed: {error}", file=sys.stderr)

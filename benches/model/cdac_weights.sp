@@ -81,12 +81,10 @@ tran 50p 22.5n
 
 let diff_a = v(top_a_p) - v(top_a_n)
 let diff_b = v(top_b_p) - v(top_b_n)
-let weights = vector(16)
-let index  = 0
 let failed = 0
 
 * Each step is read 0.1 ns before its source edge and again 1.15 ns later,
-* just before the edge that undoes it.
+* just before the edge that undoes it. block_runs.py takes the weights.
 foreach channel a b
   foreach bit 0 1 2 3 4 5 6 7
     let t_edge   = 2.5e-9 * ($bit + 1)
@@ -96,30 +94,15 @@ foreach channel a b
     let after  = 99
     meas tran before find diff_{$channel} at=$&t_before
     meas tran after find diff_{$channel} at=$&t_after
-
-    * bit 7 is cleared, the others set
-    let weight = before - after
-    if $bit eq 7
-      let weight = after - before
-    end
-    if (abs(before) gt 9) or (abs(after) gt 9) or (weight le 0)
+    if (abs(before) gt 9) or (abs(after) gt 9)
       let failed = failed + 1
     end
-    let weights[index] = weight
-    let index = index + 1
+    echo dac_before_{$channel}_{$bit}_v = $&before
+    echo dac_after_{$channel}_{$bit}_v = $&after
   end
 end
 
-if failed eq 0
-  let index = 0
-  foreach channel a b
-    foreach bit 0 1 2 3 4 5 6 7
-      let weight = weights[index]
-      echo dac_weight_{$channel}_{$bit} = $&weight
-      let index = index + 1
-    end
-  end
-else
+if failed gt 0
   echo measurement failed $&failed times
 end
 rusage everything

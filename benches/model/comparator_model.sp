@@ -43,10 +43,12 @@ Vin_a_n  in_a_n  0  PWL(0 0.3 20n 0.3)
 Vin_b_p  in_b_p  0  PWL(0 0.3 20n 0.3)
 Vin_b_n  in_b_n  0  PWL(0 0.3 20n 0.3)
 
-Xsw_a_p  top_a_p  copy  in_a_p  0  sg13_lv_nmos w=4u l=0.13u
-Xsw_a_n  top_a_n  copy  in_a_n  0  sg13_lv_nmos w=4u l=0.13u
-Xsw_b_p  top_b_p  copy  in_b_p  0  sg13_lv_nmos w=4u l=0.13u
-Xsw_b_n  top_b_n  copy  in_b_n  0  sg13_lv_nmos w=4u l=0.13u
+* 16 um switches settle each copy to microvolts. 4 um left up to 0.6 mV of
+* the previous decision's kickback at the slow corner.
+Xsw_a_p  top_a_p  copy  in_a_p  0  sg13_lv_nmos w=16u l=0.13u
+Xsw_a_n  top_a_n  copy  in_a_n  0  sg13_lv_nmos w=16u l=0.13u
+Xsw_b_p  top_b_p  copy  in_b_p  0  sg13_lv_nmos w=16u l=0.13u
+Xsw_b_n  top_b_n  copy  in_b_n  0  sg13_lv_nmos w=16u l=0.13u
 
 * ============================================================================
 * Both channels at mid code
@@ -84,11 +86,12 @@ let input_low  = vector(2) * 0
 let input_high = vector(2) * 0
 let seen_low   = vector(2) * 0
 let seen_high  = vector(2) * 0
-let threshold  = vector(2) * 0
 let delays     = vector(8) * 0
-let overdrives = vector(8) * 0
+let inputs     = vector(8) * 0
 let level      = vector(4) * 0
 let sequence   = vector(16) * 0
+let level_p    = vector(16) * 0
+let level_n    = vector(16) * 0
 let failed     = 0
 let runs       = 0
 
@@ -159,7 +162,6 @@ while index lt 2
   if (seen_low[index] eq 0) or (seen_high[index] eq 0)
     let failed = failed + 1
   end
-  let threshold[index] = (input_low[index] + input_high[index]) / 2
   let index = index + 1
 end
 
@@ -188,25 +190,18 @@ foreach channel a b
   let sequence[13] = centre - 0.2e-3
   let sequence[14] = 20e-9
   let sequence[15] = centre - 0.2e-3
-  let level = sequence
-  let level[1]  = 0.3 + sequence[1] / 2
-  let level[3]  = 0.3 + sequence[3] / 2
-  let level[5]  = 0.3 + sequence[5] / 2
-  let level[7]  = 0.3 + sequence[7] / 2
-  let level[9]  = 0.3 + sequence[9] / 2
-  let level[11] = 0.3 + sequence[11] / 2
-  let level[13] = 0.3 + sequence[13] / 2
-  let level[15] = 0.3 + sequence[15] / 2
-  alter @vin_{$channel}_p[pwl] = level
-  let level[1]  = 0.3 - sequence[1] / 2
-  let level[3]  = 0.3 - sequence[3] / 2
-  let level[5]  = 0.3 - sequence[5] / 2
-  let level[7]  = 0.3 - sequence[7] / 2
-  let level[9]  = 0.3 - sequence[9] / 2
-  let level[11] = 0.3 - sequence[11] / 2
-  let level[13] = 0.3 - sequence[13] / 2
-  let level[15] = 0.3 - sequence[15] / 2
-  alter @vin_{$channel}_n[pwl] = level
+
+  * the odd entries carry the differences, split about 0.3 V
+  let level_p = sequence
+  let level_n = sequence
+  let point = 1
+  while point lt 16
+    let level_p[point] = 0.3 + sequence[point] / 2
+    let level_n[point] = 0.3 - sequence[point] / 2
+    let point = point + 2
+  end
+  alter @vin_{$channel}_p[pwl] = level_p
+  alter @vin_{$channel}_n[pwl] = level_n
   let index = index + 1
 end
 
@@ -261,48 +256,33 @@ foreach channel a b
       let later = t_n
     end
     let delays[slot] = later - t_clk
-    let overdrives[slot] = input - threshold[index]
+    let inputs[slot] = input
     let slot = slot + 1
   end
   let index = index + 1
 end
 
 * ============================================================================
-* Figures
+* Measurements, reduced to figures by block_runs.py
 * ============================================================================
 
-* worst delay at 2 mV over both signs and channels, and the largest time
-* constant of the four pairs of 0.2 and 2 mV decisions of one sign
-let delay_worst = 0
-let regen_worst = 0
-foreach first 0 4
-  foreach sign 0 1
-    let large = $first + $sign
-    let small = large + 2
-    if delays[large] gt delay_worst
-      let delay_worst = delays[large]
-    end
-    let ratio = overdrives[large] / overdrives[small]
-    if ratio le 1
-      let failed = failed + 1
-    else
-      let regen = (delays[small] - delays[large]) / ln(ratio)
-      if regen gt regen_worst
-        let regen_worst = regen
-      end
-    end
-  end
-end
-
 if failed eq 0
-  let threshold_a = threshold[0]
-  let threshold_b = threshold[1]
-  echo cmp_threshold_a_v = $&threshold_a
-  echo cmp_threshold_b_v = $&threshold_b
-  echo cmp_delay_s = $&delay_worst
-  echo cmp_regen_s = $&regen_worst
-  echo overdrives $&overdrives
-  echo delays $&delays
+  let index = 0
+  let slot  = 0
+  foreach channel a b
+    let value = input_low[index]
+    echo cmp_bracket_low_{$channel}_v = $&value
+    let value = input_high[index]
+    echo cmp_bracket_high_{$channel}_v = $&value
+    foreach edge 1 2 3 4
+      let value = inputs[slot]
+      echo cmp_input_{$channel}_{$edge}_v = $&value
+      let value = delays[slot]
+      echo cmp_delay_{$channel}_{$edge}_s = $&value
+      let slot = slot + 1
+    end
+    let index = index + 1
+  end
 else
   echo measurement failed $&failed times
 end

@@ -2,19 +2,11 @@
 * comparator_noise.sp  comparator input-referred noise, estimated from .noise
 * ----------------------------------------------------------------------------
 
-* ngspice has no periodic noise analysis, so the noise of a decision is
-* estimated in two parts. A .noise analysis gives the input-referred density
-* with the StrongARM frozen early in its integration phase: clk and cmpen
-* high, both inputs at the 0.3 V common mode, and the drains and outputs of
-* the StrongARM held at vdd/4 and 0 V (where they pass at the start of
-* integration) through 1 H inductors, so that at noise frequencies they float
-* on their own capacitance as they do while integrating. A transient gives
-* the integration time T, from the clock gate switching the tail on (fire_b
-* falling through vdd/2) to the outputs' common mode reaching vdd/4, where
-* the NMOS pair takes over and regenerates. block_runs.py then integrates
-* the density from 1 MHz upwards, weighted by the sinc^2 of a T-long
-* integration window (noise bandwidth 1/(2T)); slower noise stays within
-* one 64-sample record and shows there as offset.
+* The noise of a decision is an estimate from .noise, because ngspice has
+* no periodic noise analysis. block_runs.py integrates the input-referred
+* density from 1 MHz up through the sinc^2 of an integration window T, a
+* noise bandwidth of 1/(2T). Slower noise stays within one 64-sample record
+* and acts there as offset.
 
 * ============================================================================
 * Supplies and common mode
@@ -31,6 +23,9 @@ Xbhigh   high   high_in   vddd 0 sg13g2_buf_2
 * Comparator for the integration time
 * ============================================================================
 
+* T runs from fire_b falling through vdd/2, which turns the tail on, to the
+* outputs' common mode reaching vdd/4, just under the threshold of the NMOS
+* pair (0.34 V at typ), which then regenerates.
 Vclk     clk_in    0  PULSE(0 {vddd} 0.5n 20p 20p 1.23n 2.5n)
 Xbclk    clk    clk_in    vddd 0 sg13g2_buf_2
 
@@ -42,14 +37,19 @@ Xld_t_n  load_t_n timing_n vddd 0 sg13g2_inv_1
 * Comparator frozen in its integration phase
 * ============================================================================
 
+* The StrongARM is frozen early in its integration phase: clk and cmpen
+* high, both inputs at 0.3 V, and its drains and outputs held at vdd/4 and
+* 0 V through 1 H. From 1 MHz up the inductors are open next to the cell's
+* own impedances, so the drains float on their capacitance as they do while
+* integrating.
 Vdiff    noise_p  common  DC 0 AC 1
 Xnoise   noise_p common high high 0 noise_cmp_p noise_cmp_n vdda 0 comparator
 Xld_n_p  load_n_p noise_cmp_p vddd 0 sg13g2_inv_1
 Xld_n_n  load_n_n noise_cmp_n vddd 0 sg13g2_inv_1
 
-* The inductors reach nets inside the cell by their flattened names. A net
-* renamed in comparator.sch would leave them on a new, unconnected net, which
-* the check on the hold current below catches.
+* The inductors reach nets inside the cell by their flattened names. A drain
+* net renamed in comparator.sch would leave them on a new, unconnected net,
+* which the check on the hold current below catches.
 Vhold_d  hold_drain   0  {vdd/4}
 Vhold_h  hold_high    0  {vdd}
 Ld_a     xnoise.drain_a  hold_drain  1
@@ -114,6 +114,7 @@ wrdata noise_spectrum.txt inoise_spectrum
 
 if $failed eq 0
   echo cmp_noise_window_s = $window
+  echo the comparator noise is an estimate from .noise and block_runs.py integrates it
 else
   echo measurement failed $failed times
 end
