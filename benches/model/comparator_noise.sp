@@ -65,6 +65,9 @@ Lc_n     noise_cmp_n  hold_high  1
 
 .option method=gear reltol=1e-4
 
+* KLU breaks .noise, so the sparse solver is taken whatever the header sets
+.option sparse
+
 .control
 let failed = 0
 
