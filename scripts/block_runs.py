@@ -14,6 +14,11 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import sampler_track
+import waves
+
 ROOT   = Path(__file__).resolve().parent.parent
 BODIES = ROOT / "benches" / "model"
 
@@ -93,6 +98,18 @@ def dac_weights(folder, printed):
                 raise BlockRunError(f"bit {bit} of channel {channel} raises top_p - top_n")
             figures[f"dac_weight_{channel}_{bit}"] = weight
     return figures
+
+
+# ============================================================================
+# Sampler ladder, gain and aperture
+# ============================================================================
+
+def sampler_figures(folder, printed):
+    """Ladder, gain, offset and aperture from the sampler's waveforms."""
+    try:
+        return sampler_track.extract(waves.read_wrdata(Path(folder) / "sampler_track.dat"))
+    except (OSError, ValueError) as error:
+        raise BlockRunError(str(error)) from None
 
 
 # ============================================================================
@@ -202,6 +219,10 @@ class Block:
 
 
 BLOCKS = {
+    "sampler_track": Block(
+        "sampler_track.sp",
+        (),
+        sampler_figures),
     "cdac_weights": Block(
         "cdac_weights.sp",
         tuple(f"dac_{when}_{channel}_{bit}_v"
@@ -254,6 +275,7 @@ def write_inputs(folder, name, header, netlist):
 
     init = ["set num_threads=1", "set ng_nomodcheck"]
     init += [f"osdi {pdk_root() / OSDI_DIR / model}" for model in OSDI]
+    init += [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
 
