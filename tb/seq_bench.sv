@@ -133,6 +133,11 @@ module seq_bench;
     int     ties           = 0;
     longint last_word_edge = -1;
     logic   last_word_chan;
+    real    worst_held_error = 0.0;
+    int     power_cycles     = 0;
+    int     last_entry_tick  = -1;
+    int     reset_cycles     = 0;
+    int     locks_to_b       = 0;
     bit code_seen [256];
 
     event tick_started;
@@ -182,6 +187,8 @@ module seq_bench;
         locked_now  = locked || (n == lock_edge);
         idle_before = idle;
         idle        = pd_sampled || !locked_now;
+        if (idle && !idle_before)
+            last_entry_tick = tick_of_a(n);
 
         if (pd_sampled && !pd)
             first_valid_release = first_instant_from(n) + 15;
@@ -335,6 +342,8 @@ module seq_bench;
         if (!$isunknown(code))
             code_seen[code] = 1'b1;
 
+        if (held - input_v > worst_held_error) worst_held_error = held - input_v;
+        if (input_v - held > worst_held_error) worst_held_error = input_v - held;
         expect_true(held - input_v <= HELD_LIMIT && input_v - held <= HELD_LIMIT,
                     $sformatf("sample of channel %s expected within %0.1f mV of the input %0.6f V at the instant, got %0.6f V",
                               name, HELD_LIMIT * 1.0e3, input_v, held));
@@ -364,8 +373,10 @@ module seq_bench;
             checks++;
             if (share_a && !share_b)
                 a_phase = int'(lock_instant % 10);
-            else if (share_b && !share_a)
+            else if (share_b && !share_a) begin
                 a_phase = int'((lock_instant + 5) % 10);
+                locks_to_b++;
+            end
             else
                 fail("share of exactly one channel expected in the tick after the lock instant");
             channel_known = 1'b1;
@@ -481,11 +492,9 @@ module seq_bench;
     always @(negedge slave_b) slave_opened(1'b1);
 
     // ------------------------------------------------------------------------
-    // Clocks
+    // Summary
     // ------------------------------------------------------------------------
 
-    // clks is high for ticks 3 and 4 of every five, so both its edges fall
-    // on rising clk edges.
     task automatic finish_run(string why);
         int codes = 0;
         foreach (code_seen[value])
@@ -497,17 +506,33 @@ module seq_bench;
             fail($sformatf("at least %0d checks expected, %0d made", MIN_CHECKS, checks));
         if (words < MIN_WORDS)
             fail($sformatf("at least %0d words expected, %0d checked", MIN_WORDS, words));
+        if (power_cycles != 100 || reset_cycles != RESET_CASES)
+            fail($sformatf("100 power cycles and %0d resets expected, %0d and %0d run",
+                           RESET_CASES, power_cycles, reset_cycles));
+        if (locks_to_b == 0 || locks_to_b == reset_cycles + 1)
+            fail($sformatf("channel B expected to take the first instant after some resets, not all, took it after %0d of %0d",
+                           locks_to_b, reset_cycles + 1));
         if (codes != 256)
             fail($sformatf("every code expected in a valid word, %0d seen", codes));
 
-        $display("codes seen %0d, ties accepted either way %0d", codes, ties);
+        $display("power cycles %0d, resets %0d (channel B first after %0d), codes seen %0d, ties accepted either way %0d",
+                 power_cycles, reset_cycles, locks_to_b, codes, ties);
+        $display("largest sample error against the input %0.3f mV", worst_held_error * 1.0e3);
         $display("words = %0d", words);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish(0);
     endtask
 
+    // ------------------------------------------------------------------------
+    // Clocks
+    // ------------------------------------------------------------------------
+
+
     int edge_limit = EDGE_LIMIT;
+
+    // clks is high for ticks 3 and 4 of every five, so both its edges fall
+    // on rising clk edges.
 
     initial begin
         void'($value$plusargs("edge_limit=%d", edge_limit));
@@ -632,9 +657,11 @@ module seq_bench;
         #(offset);
         pd = 1'b0;
         @(tick_started);
-        if (tick_of_a(edge_index) != release_tick)
-            fail($sformatf("power cycle released on tick %0d, %0d intended", tick_of_a(edge_index), release_tick));
+        expect_true(last_entry_tick == entry_tick && tick_of_a(edge_index) == release_tick,
+                    $sformatf("power cycle expected to enter on tick %0d and release on %0d, entered on %0d and released on %0d",
+                              entry_tick, release_tick, last_entry_tick, tick_of_a(edge_index)));
         wait_edge(first_valid_release + 10 + 10);
+        power_cycles++;
     endtask
 
     // Reset asserted in tick t (first or second half), held for a few
@@ -651,6 +678,7 @@ module seq_bench;
         release_reset();
         wait (first_valid_lock != NEVER);
         wait_edge(first_valid_lock + 10 + 10);
+        reset_cycles++;
     endtask
 
     // ------------------------------------------------------------------------

@@ -110,8 +110,8 @@ module seq_reset;
         cmp_b = 1'bx;
     endtask
 
-    // reset asserted a quarter tick after a rising edge, checked at once
-    // and in both halves of every tick it is held
+    // reset asserted just after a rising edge, checked at once and in both
+    // halves of every tick it is held
     task automatic hold_reset(string when);
         rst_n = 1'b0;
         #1;

@@ -17,11 +17,9 @@ FAULT = "tests/faults/wake_count_one_instant_short.patch"
 # each of the 20 resets, with valid checked in both halves of its tick
 EARLY_WORD_FAILURES = 2 * (1 + 100 + 20)
 
-# a run cut short misses its end, its checks, its words and its codes
-SHORT_RUN_FAILURES = 4
-
-pytestmark = pytest.mark.skipif(shutil.which("verilator") is None, reason="needs Verilator")
-
+# a run cut short misses its end, its checks, its words, its cycles, its
+# locks of channel B and its codes
+SHORT_RUN_FAILURES = 6
 
 def project_copy(path):
     for folder in ("rtl", "model", "tb", "tests/faults"):

@@ -7,15 +7,13 @@ import re
 import shutil
 import subprocess
 
-import pytest
-
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 
 CHECKS = 127
 
-# chan is first loaded after the three cases that start from power-up, so
-# without its reset it is unknown in their 2 + 25 + 25 checks
-CHAN_UNKNOWN_CHECKS = 52
+# a register without reset is first loaded after the three cases that
+# start from power-up, so it is unknown in their 2 + 25 + 25 checks
+POWER_UP_CHECKS = 52
 
 
 def project_copy(tmp_path):
@@ -41,54 +39,56 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new))
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
-class TestSeqReset:
+def test_clean_sequencer_has_no_unknown_output(tmp_path):
+    result = run(project_copy(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "checks") == CHECKS
+    assert figure(result.stdout, "unknown_outputs") == 0
 
-    def test_clean_sequencer_has_no_unknown_output(self, tmp_path):
-        result = run(project_copy(tmp_path))
-        assert result.returncode == 0, result.stderr
-        assert figure(result.stdout, "checks") == CHECKS
-        assert figure(result.stdout, "unknown_outputs") == 0
 
-    def test_register_without_reset_is_counted_per_bit(self, tmp_path):
-        project = project_copy(tmp_path)
-        edit(project / "rtl/athwart_seq.sv",
-             "            valid <= 1'b0;\n            chan  <= 1'b0;\n",
-             "            valid <= 1'b0;\n")
-        result = run(project)
-        assert result.returncode == 0, result.stderr
-        assert figure(result.stdout, "unknown_outputs") == CHAN_UNKNOWN_CHECKS
-        assert result.stdout.count("chan is x") == CHAN_UNKNOWN_CHECKS
+def test_register_without_reset_is_counted_per_bit(tmp_path):
+    project = project_copy(tmp_path)
+    edit(project / "rtl/athwart_seq.sv",
+         "            valid <= 1'b0;\n            chan  <= 1'b0;\n",
+         "            valid <= 1'b0;\n")
+    result = run(project)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "unknown_outputs") == POWER_UP_CHECKS
+    assert result.stdout.count("chan is x") == POWER_UP_CHECKS
 
-    def test_eight_bit_port_without_reset_counts_eight(self, tmp_path):
-        project = project_copy(tmp_path)
-        edit(project / "rtl/athwart_seq.sv",
-             "            code  <= 8'h80;\n            valid <= 1'b0;\n",
-             "            valid <= 1'b0;\n")
-        result = run(project)
-        assert result.returncode == 0, result.stderr
-        assert figure(result.stdout, "unknown_outputs") == 8 * CHAN_UNKNOWN_CHECKS
 
-    def test_syntax_error_fails(self, tmp_path):
-        project = project_copy(tmp_path)
-        edit(project / "rtl/athwart_sar.sv", "endmodule", "endmodul")
-        result = run(project)
-        assert result.returncode != 0
-        assert "unknown_outputs" not in result.stdout
+def test_eight_bit_port_without_reset_counts_eight(tmp_path):
+    project = project_copy(tmp_path)
+    edit(project / "rtl/athwart_seq.sv",
+         "            code  <= 8'h80;\n            valid <= 1'b0;\n",
+         "            valid <= 1'b0;\n")
+    result = run(project)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "unknown_outputs") == 8 * POWER_UP_CHECKS
 
-    def test_missing_source_fails(self, tmp_path):
-        project = project_copy(tmp_path)
-        os.remove(project / "rtl/athwart_sar.sv")
-        result = run(project)
-        assert result.returncode != 0
-        assert "unknown_outputs" not in result.stdout
 
-    def test_too_few_checks_fails(self, tmp_path):
-        project = project_copy(tmp_path)
-        edit(project / "tb/seq_reset.sv", "    localparam int TICKS_HELD     = 12;",
-             "    localparam int TICKS_HELD     = 12;\n    int skipped = 0;")
-        edit(project / "tb/seq_reset.sv", "    function automatic void check_outputs(string when);\n        checks++;",
-             "    function automatic void check_outputs(string when);\n        if (skipped++ == 0) return;\n        checks++;")
-        result = run(project)
-        assert result.returncode != 0
-        assert "unknown_outputs" not in result.stdout
+def test_syntax_error_fails(tmp_path):
+    project = project_copy(tmp_path)
+    edit(project / "rtl/athwart_sar.sv", "endmodule", "endmodul")
+    result = run(project)
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
+
+
+def test_missing_source_fails(tmp_path):
+    project = project_copy(tmp_path)
+    os.remove(project / "rtl/athwart_sar.sv")
+    result = run(project)
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
+
+
+def test_too_few_checks_fails(tmp_path):
+    project = project_copy(tmp_path)
+    edit(project / "tb/seq_reset.sv", "    localparam int TICKS_HELD     = 12;",
+         "    localparam int TICKS_HELD     = 12;\n    int skipped = 0;")
+    edit(project / "tb/seq_reset.sv", "    function automatic void check_outputs(string when);\n        checks++;",
+         "    function automatic void check_outputs(string when);\n        if (skipped++ == 0) return;\n        checks++;")
+    result = run(project)
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
