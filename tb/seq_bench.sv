@@ -105,8 +105,9 @@ module seq_bench;
     // Expected state
     // ------------------------------------------------------------------------
 
-    // first_valid_* hold the edge of the fourth counted instant: after a pd
-    // release and after the lock that follows a reset
+    // first_valid_release and first_valid_lock hold the edge of the fourth
+    // counted instant after a pd release and after the lock that follows a
+    // reset.
     longint edge_index          = -1;
     bit     locked              = 1'b0;
     bit     idle                = 1'b1;
