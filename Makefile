@@ -17,7 +17,7 @@ MODEL_SRC  := rtl/athwart_seq.sv rtl/athwart_sar.sv model/athwart_analog.sv \
               model/athwart_model.sv model/athwart_model_tb.sv
 MODEL      := $(BUILD)/model/athwart_model_tb
 
-.PHONY: all netlists layouts cosim model test check demo crossed wake-sweep clean
+.PHONY: all netlists layouts cosim model seq test check demo crossed wake-sweep clean
 
 all: netlists layouts cosim model
 
@@ -80,6 +80,14 @@ $(MODEL): $(MODEL_SRC)
 	    -o $(abspath $@) $(MODEL_SRC) > $(@D)/verilator.log 2>&1 \
 	    || { tail -20 $(@D)/verilator.log; exit 1; }
 	@test -x $@ || { tail -20 $(@D)/verilator.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Sequencer benches, run by hand into build/seq
+# ----------------------------------------------------------------------------
+
+seq:
+	bash tb/seq_bench.sh
+	bash tb/seq_reset.sh
 
 # ----------------------------------------------------------------------------
 # Own tests, sign-off and demo

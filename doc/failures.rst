@@ -930,3 +930,30 @@ Run
    build/exp/ts: with the leak, 49.1 dB (typ, seed 2) and 49.9 dB (cold,
    seed 2), and the nominal runs unchanged (49.094 dB at typ); with gear,
    cold seed 2 stopped again.
+
+25. The model converted 8% too large a tone
+===========================================
+
+Symptom
+   The first model of the typical corner read the 64-word tone with an
+   amplitude of 108.0 LSB against the transistors' 117.4 LSB. Its words
+   differed by up to 13 LSB near the peaks, at the same phase (-19.67
+   against -19.68 degrees), so the sampling instant was right and the
+   scale was not.
+
+Cause
+   The CDAC's weights came from a block run of the sub-DACs and
+   comparators alone. In the converter the top plates also carry the
+   sampler's share switches and their wiring, which take about 8% off
+   every weight: 3.676 mV against 4.005 mV for bit 0 at typ.
+
+Fix
+   The weight run (benches/model/cdac_weights.sp) takes the whole core. A
+   zero sample is shared onto each sub-DAC, as in a conversion, and the
+   bits are then stepped on the floating plates. With those weights the
+   model's words differ from the transistors' by at most 1 LSB.
+
+Run
+   ``signoff sim signoff/athwart.toml model_blocks --corner typ`` and the
+   block runs in build/exp/cb and build/exp/cb2 on 2026-12-20, against the
+   words of adc_sine at typ from the CI run of that day.

@@ -63,6 +63,23 @@ def environment():
 # Transistor run, the deck of adc_sine
 # ----------------------------------------------------------------------------
 
+def inline_benches(text, root):
+    """The deck with its includes from benches/ written out and $ROOT set.
+
+    ngspice does not expand $ROOT, which the harness uses for the
+    co-simulated sequencer, so those files are copied in with it replaced.
+    """
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.include\s+(benches/\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            with open(os.path.join(root, match.group(1))) as handle:
+                lines.append(inline_benches(handle.read(), root))
+        else:
+            lines.append(line.replace("$ROOT", root))
+    return "\n".join(lines) + "\n"
+
+
 def transistor_words(env):
     """Words of adc_sine's deck, run here with this corner's header and cells."""
     with open(os.path.join(env["root"], SINE_DECK)) as handle:
@@ -79,13 +96,16 @@ def transistor_words(env):
         handle.write(f"{title}\n")
         for path in (env["header"], env["netlist"], os.path.join(env["pdk"], STDCELLS)):
             handle.write(f".include {path}\n")
-        handle.write(body.replace("$ROOT", env["root"]))
+        handle.write(inline_benches(body, env["root"]))
 
     with open(os.path.join(folder, "run.log"), "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     with open(os.path.join(folder, "run.log")) as log:
-        errors = block_runs.error_lines(log.read())
+        text = log.read()
+    errors = block_runs.error_lines(text)
+    errors += [line for line in text.splitlines()
+               if re.search(r"cannot open|failed to load", line, re.IGNORECASE)]
     if status != 0 or errors:
         raise ValueError(f"adc_sine failed in {folder}: "
                          f"{errors[0] if errors else f'exit status {status}'}")
