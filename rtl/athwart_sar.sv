@@ -9,7 +9,7 @@ module athwart_sar (
     input  logic       idle_next,
     input  logic       settled_next,
     input  logic [3:0] tick,
-    input  logic [3:0] tick_next,
+    input  logic [9:0] next_at,
     input  logic       cmp,
     output logic       slave,
     output logic       share,
@@ -37,9 +37,9 @@ module athwart_sar (
             reset_rise <= 1'b1;
             share_rise <= 1'b0;
         end else begin
-            slave_rise <= ~idle_next & (tick_next >= 4'd7 || tick_next == 4'd0);
-            reset_rise <=  idle_next | (tick_next == 4'd0);
-            share_rise <= ~idle_next & (tick_next == 4'd1);
+            slave_rise <= ~idle_next & (|next_at[9:7] | next_at[0]);
+            reset_rise <=  idle_next | next_at[0];
+            share_rise <= ~idle_next & next_at[1];
         end
 
     always_ff @(negedge clk or negedge rst_n)
@@ -61,10 +61,23 @@ module athwart_sar (
 
     // decisions at the rising edges of ticks 2 to 9, latched at mid-tick;
     // the code returns to mid code with the last latch
-    logic [2:0] bit_index;
     logic       frame_good;
 
-    assign bit_index = 3'(4'd9 - tick);
+    // The bit on trial is registered on the rising edge, so that cmp, which
+    // arrives late in the half tick, passes one multiplexer to its register.
+    // decide[k] falls in tick 9 - k, decide[0] with the word.
+    logic [7:0] decide;
+    logic       enable;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            decide <= 8'h00;
+            enable <= 1'b0;
+        end else begin
+            for (int k = 0; k < 8; k++)
+                decide[k] <= ~idle_next & next_at[9 - k];
+            enable <= ~idle_next & (|next_at[8:1]);
+        end
 
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -77,14 +90,17 @@ module athwart_sar (
             cmpen <= 1'b0;
             good  <= 1'b0;
         end else begin
-            cmpen <= (tick >= 4'd1 && tick <= 4'd8);
-            if (tick == 4'd9) begin
+            cmpen <= enable;
+            if (decide[0]) begin
                 word <= {dac[7:1], cmp};
                 good <= frame_good;
                 dac  <= MID_CODE;
-            end else if (tick >= 4'd2) begin
-                dac[bit_index]        <= cmp;
-                dac[bit_index - 3'd1] <= 1'b1;
+            end else begin
+                for (int k = 7; k >= 1; k--)
+                    if (decide[k]) begin
+                        dac[k]     <= cmp;
+                        dac[k - 1] <= 1'b1;
+                    end
             end
         end
 
@@ -93,7 +109,7 @@ module athwart_sar (
             frame_good <= 1'b0;
         else if (idle_next)
             frame_good <= 1'b0;
-        else if (tick_next == 4'd0)
+        else if (next_at[0])
             frame_good <= settled_next;
 
 endmodule

@@ -29,32 +29,36 @@ module athwart_seq (
     // Frame alignment
     // ------------------------------------------------------------------------
 
-    // clks falls on a rising clk edge, so it is sampled on the falling one
-    logic clks_now, clks_before, clks_fell;
+    // clks falls on a rising clk edge, so it is sampled on the falling one.
+    // tick counts channel A's frame; a clks fall seen in tick 0 or 5 keeps it,
+    // any other realigns it with channel A taking the instant. The next
+    // tick, as a count and one-hot (next_at), and whether the frame is
+    // locked, are settled at that falling edge too, so that the rising-edge
+    // logic takes them from registers within its half tick.
+    logic       clks_now, clks_fell, fell_now;
+    logic [3:0] tick, tick_next, following;
+    logic [9:0] next_at;
+    logic       locked, locked_next;
+
+    assign fell_now  = clks_now & ~clks;
+    assign following = fell_now ? ((tick == 4'd5) ? 4'd6 : 4'd1)
+                                : ((tick == 4'd9) ? 4'd0 : tick + 4'd1);
 
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
             clks_now    <= 1'b0;
-            clks_before <= 1'b0;
+            clks_fell   <= 1'b0;
+            tick_next   <= 4'd1;
+            next_at     <= 10'b00_0000_0010;
+            locked_next <= 1'b0;
         end else begin
             clks_now    <= clks;
-            clks_before <= clks_now;
+            clks_fell   <= fell_now;
+            locked_next <= locked | fell_now;
+            tick_next   <= following;
+            for (int k = 0; k < 10; k++)
+                next_at[k] <= (following == 4'(k));
         end
-
-    assign clks_fell = clks_before & ~clks_now;
-
-    // tick counts channel A's frame; a clks fall seen in tick 0 or 5 keeps it,
-    // any other realigns it with channel A taking the instant
-    logic [3:0] tick, tick_next;
-    logic       locked, locked_next;
-
-    always_comb begin
-        if (clks_fell)
-            tick_next = (tick == 4'd5) ? 4'd6 : 4'd1;
-        else
-            tick_next = (tick == 4'd9) ? 4'd0 : tick + 4'd1;
-        locked_next = locked | clks_fell;
-    end
 
     // ------------------------------------------------------------------------
     // Power-down synchroniser
@@ -93,7 +97,7 @@ module athwart_seq (
     logic [2:0] instants;
     logic       instant_next, settled_next, waking;
 
-    assign instant_next = (tick_next == 4'd0) || (tick_next == 4'd5);
+    assign instant_next = next_at[0] | next_at[5];
     assign settled_next = (instants >= 3'd3);
     assign waking       = idle & ~idle_next;
 
@@ -111,23 +115,24 @@ module athwart_seq (
     // Channels
     // ------------------------------------------------------------------------
 
-    logic [3:0] tick_b, tick_b_next;
+    logic [3:0] tick_b;
+    logic [9:0] next_at_b;
     logic [7:0] word_a, word_b;
     logic       good_a, good_b;
 
     assign tick_b      = (tick >= 4'd5) ? tick - 4'd5 : tick + 4'd5;
-    assign tick_b_next = (tick_next >= 4'd5) ? tick_next - 4'd5 : tick_next + 4'd5;
+    assign next_at_b   = {next_at[4:0], next_at[9:5]};
 
     athwart_sar channel_a (
         .clk, .rst_n, .idle, .idle_next, .settled_next,
-        .tick (tick), .tick_next (tick_next), .cmp (cmp_a),
+        .tick (tick), .next_at (next_at), .cmp (cmp_a),
         .slave (slave_a), .share (share_a), .reset (reset_a),
         .dac (dac_a), .cmpen (cmpen_a), .word (word_a), .good (good_a)
     );
 
     athwart_sar channel_b (
         .clk, .rst_n, .idle, .idle_next, .settled_next,
-        .tick (tick_b), .tick_next (tick_b_next), .cmp (cmp_b),
+        .tick (tick_b), .next_at (next_at_b), .cmp (cmp_b),
         .slave (slave_b), .share (share_b), .reset (reset_b),
         .dac (dac_b), .cmpen (cmpen_b), .word (word_b), .good (good_b)
     );
@@ -141,11 +146,11 @@ module athwart_seq (
             code  <= 8'h80;
             valid <= 1'b0;
             chan  <= 1'b0;
-        end else if (tick_next == 4'd0) begin
+        end else if (next_at[0]) begin
             code  <= word_a;
             chan  <= 1'b0;
             valid <= good_a & ~idle_next;
-        end else if (tick_next == 4'd5) begin
+        end else if (next_at[5]) begin
             code  <= word_b;
             chan  <= 1'b1;
             valid <= good_b & ~idle_next;
