@@ -17,7 +17,7 @@ MODEL_SRC  := rtl/athwart_seq.sv rtl/athwart_sar.sv model/athwart_analog.sv \
               model/athwart_model.sv model/athwart_model_tb.sv
 MODEL      := $(BUILD)/model/athwart_model_tb
 
-.PHONY: all netlists layouts cosim model seq test check demo crossed wake-sweep clean
+.PHONY: all netlists layouts cosim model seq flow test check demo crossed wake-sweep clean
 
 all: netlists layouts cosim model
 
@@ -88,6 +88,10 @@ $(MODEL): $(MODEL_SRC)
 seq:
 	bash tb/seq_bench.sh
 	bash tb/seq_reset.sh
+
+# the sequencer through the kit's OpenROAD flow, into build/flow
+flow:
+	bash flow/seq_flow.sh
 
 # ----------------------------------------------------------------------------
 # Own tests, sign-off and demo

@@ -12,16 +12,19 @@
 .param vrefp_v    = 0.8725
 .param vrefn_v    = 0.3275
 
-* Sequencer clk pin to register output, from the kit's Liberty with a 5%
-* derate: inverter, two clock-tree buffers and sg13g2_dfrbpq_1, which
-* drives the output buffer simulated below. The falling-edge registers sit
-* on the inverted clock, so this delay and the buffer's come out of the
-* CDAC's settling time.
-*   corner   inv_4   buf_8   buf_8   dfrbpq_1   sum x 1.05
-*   1.08 V   0.056   0.128   0.131   0.284      0.63 ns
-*   1.20 V   0.040   0.085   0.084   0.180      0.41 ns
-*   1.32 V   0.029   0.058   0.056   0.118      0.27 ns
-.param seq_delay  = {vddd < 1.14 ? 0.63n : (vddd < 1.26 ? 0.41n : 0.27n)}
+* Sequencer clk pin to output pin, from its routed netlist in the kit's
+* OpenROAD flow with a 5% derate (flow/seq_flow.sh, the run of 2026-12-20).
+* The DAC codes leave first, and this delay and the buffer's come out of
+* the CDAC's settling time; the phases and enables leave later, by
+* phase_extra. The flow times the kit's slow Liberty (1.08 V, 125 C) for
+* the slow and cold corners and its fast one (1.32 V, -40 C) for the fast
+* corner, which is optimistic at 105 C.
+*   corner   dac_a/b   phases and enables
+*   1.08 V   0.544     0.917 ns
+*   1.20 V   0.345     0.584 ns
+*   1.32 V   0.228     0.390 ns
+.param seq_delay   = {vddd < 1.14 ? 0.544n : (vddd < 1.26 ? 0.345n : 0.228n)}
+.param phase_extra = {vddd < 1.14 ? 0.373n : (vddd < 1.26 ? 0.239n : 0.162n)}
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -72,11 +75,24 @@ asequencer [d_clk d_rst_n d_clks d_pd d_cmp_a d_cmp_b]
 +  d_dac_b7 d_dac_b6 d_dac_b5 d_dac_b4 d_dac_b3 d_dac_b2 d_dac_b1 d_dac_b0
 +  d_cmpen_a d_cmpen_b d_pd_ana] sequencer
 
+* phases and enables, later than the codes
+.model phase_late d_buffer(rise_delay={phase_extra} fall_delay={phase_extra}
++                          input_load=0)
+alate_slave_a  d_slave_a  l_slave_a  phase_late
+alate_slave_b  d_slave_b  l_slave_b  phase_late
+alate_share_a  d_share_a  l_share_a  phase_late
+alate_share_b  d_share_b  l_share_b  phase_late
+alate_reset_a  d_reset_a  l_reset_a  phase_late
+alate_reset_b  d_reset_b  l_reset_b  phase_late
+alate_cmpen_a  d_cmpen_a  l_cmpen_a  phase_late
+alate_cmpen_b  d_cmpen_b  l_cmpen_b  phase_late
+alate_pd_ana   d_pd_ana   l_pd_ana   phase_late
+
 abridge_out
-+ [d_slave_a d_slave_b d_share_a d_share_b d_reset_a d_reset_b
++ [l_slave_a l_slave_b l_share_a l_share_b l_reset_a l_reset_b
 +  d_dac_a7 d_dac_a6 d_dac_a5 d_dac_a4 d_dac_a3 d_dac_a2 d_dac_a1 d_dac_a0
 +  d_dac_b7 d_dac_b6 d_dac_b5 d_dac_b4 d_dac_b3 d_dac_b2 d_dac_b1 d_dac_b0
-+  d_cmpen_a d_cmpen_b d_pd_ana
++  l_cmpen_a l_cmpen_b l_pd_ana
 +  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 +  d_valid d_chan]
 + [q_slave_a q_slave_b q_share_a q_share_b q_reset_a q_reset_b

@@ -47,7 +47,7 @@ The figures are printed as `name = number`. Slacks and delays include the 5% der
 | route_violations | detailed-route violations, from the router's report, which must agree with its metric |
 | setup_slack_ns, hold_slack_ns | worst of the slow and fast corners |
 | dac_delay_CORNER_ns | longest path from the clk pin edge to a dac_a or dac_b pin |
-| phase_delay_CORNER_ns | the same for slave, share and reset |
+| phase_delay_CORNER_ns | the same for slave, share, reset, cmpen and pd_ana |
 | pd_setup_ns, pd_hold_ns | setup and hold of pd at its pin against the rising clk edge, worst of both corners |
 | cell_count, cell_area_um2 | standard cells of the final design, fill excluded |
 
@@ -55,12 +55,18 @@ The delays are measured from the ideal clock edge, so they include the load-depe
 
 ## 4. Timing closure
 
-The route is clean, hold holds at both corners, and the DAC codes meet their 0.63 ns bound at the slow corner. Setup does not close at the slow corner, where 63 endpoints fail (the fast corner has none). The failing paths fall into three groups, given in the following table with their worst slack at the slow corner.
+The route is clean, hold holds at both corners, and the DAC codes meet their 0.63 ns bound at the slow corner (0.544 ns). Setup misses by 0.083 ns at the slow corner on five endpoints, all of them the comparator's capture: cmp_a or cmp_b, arriving 0.88 ns after the rising edge, passes the pin buffer and two or three gates into a DAC register on the falling edge. The fast corner has no failing endpoint.
 
-| group | paths | worst slack |
-|---|---|---|
-| rising to falling edge | tick through its decode and the enable buffers into the SAR registers (dac, word, good, cmpen) | -0.48 ns |
-| comparator capture | cmp_a and cmp_b through the pin buffer and three or four gates into the SAR registers at mid-tick | -0.44 ns |
-| falling to rising edge | clks_before and clks_now through clks_fell and tick_next into code, valid, instants, frame_good, tick and the phase registers | -0.18 ns |
+The attempts are given in the following table, with the worst setup slack and the DAC delay at the slow corner.
 
-All three are half-tick paths whose depth synthesis sets, because ABC sees every input and register arrive together. They need the RTL to change without changing its behaviour. The selects of the SAR registers (take the comparator, set to one, load mid code, latch the word) can be registered on the rising edge from tick_next and idle_next, so that the falling-edge registers see a register and one multiplexer and cmp reaches them through one multiplexer after its pin buffer. clks_fell can itself be registered on the falling edge (clks_now & ~clks), with the decodes of tick_next taken from both of its values and selected last. With one multiplexer, the comparator path needs a clock latency of at least about 0.22 ns at the DAC registers and the DAC bound allows at most about 0.28 ns, so the single inverter that drives those registers now (0.18 to 0.21 ns) must then be slowed slightly.
+| run | change | setup slack | DAC delay |
+|---|---|---|---|
+| 0 | stock flow, every port buffered | -0.464 ns | 1.094 ns |
+| 1 | two-level clock tree, outputs unbuffered | -0.446 ns | 0.728 ns |
+| 2 | DAC and clks registers one inverter from clk, Q_N outputs | -0.582 ns | 0.637 ns |
+| 3 | DAC registers under their pins, each driving its pin alone | -0.489 ns | 0.564 ns |
+| 4 | RTL: the bit on trial registered on the rising edge, the clks fall registered | -0.320 ns | 0.555 ns |
+| 5 | RTL: the next tick, as a count and one-hot, and the lock registered on the falling edge | -0.083 ns | 0.544 ns |
+| 6 | RTL: the bit on trial written as the last multiplexer of each DAC register (not kept) | -0.105 ns | 0.544 ns |
+
+Runs 4 and 5 left the sequencer's behaviour unchanged (seq_bench and seq_reset pass on each). The remaining path is set by the comparator. Its decision takes 0.88 ns at 2 mV at the cold corner (row comparator_decision), which leaves 0.37 ns of the half tick for the pin buffer, the multiplexer and the register's setup of about 0.2 ns, while the DAC bound allows the DAC registers only about 0.09 ns more clock latency. The architecture's fallback, in which the comparator's latch drives each bit's driver through a gate that the sequencer enables one bit ahead, removes this path. It is not built, so seq_setup stays on the pending list.
