@@ -290,3 +290,73 @@ worked in this landing, each with the run that covers it.
        seeds at typ. Channel offsets in adc_sine up to 4.9 LSB (fast,
        seed 2), against 7.1 LSB before; the split hold capacitors add
        mismatch draws, so each seed of the converter draws anew.
+
+6. Cases of the model, sequencer and flow work
+==============================================
+
+Building the model, the sequencer's benches and its flow turned up the
+cases of the following table. Figures come from the CI run of 2026-12-20
+on the commit that carries them, unless the table names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, figure
+   * - 1
+     - The comparator's input-referred noise, estimated from ``.noise``
+       over its 118 ps integration window, is 0.83 mV at typ (0.71 at
+       cold to 1.05 mV at fast, referred through the sampler's 0.48 V/V).
+       With kT/C the total reads 0.88 mV at typ, over the plan's 0.8 mV
+       budget for both.
+     - minor
+     - None. A wider input pair or a longer integration slows the
+       decision, which already takes 0.88 ns of the 1.25 ns half tick at
+       cold. The model carries the noise, and its 4096-word SNDR stays
+       1.7 dB over the plan's 46 dB target.
+     - model_blocks prints noise_uv and cmp_noise_uv; model_sndr_floor
+       (own row, 46 dB) reads 48.7 dB at typ.
+   * - 2
+     - The model's first CDAC weights came from the sub-DACs alone and
+       converted 8% too large a tone.
+     - major
+     - Weights are taken in the whole core (failure note 25).
+     - model bench at typ: word_diff_max_lsb 1, sndr_gap_db 1.27
+       (model_agreement, limit 1.5 dB).
+   * - 3
+     - Three half-tick paths of the sequencer missed setup at the slow
+       corner by up to 0.485 ns in the stock flow, because synthesis
+       builds every decode as if all inputs arrived at once.
+     - major
+     - The next tick (count, one-hot) and the lock are registered at
+       mid-tick and the bit on trial on the rising edge, behaviour
+       unchanged. The comparator's capture still misses by 0.083 ns:
+       0.88 ns of decision leave too little of the half tick while the
+       0.63 ns DAC bound caps the DAC registers' clock latency. The
+       architecture's fallback (the latch gating each bit's driver) is
+       not built.
+     - seq_flow: setup_slack_ns -0.083 (seq_setup, pending), route and
+       hold clean; seq_bench 0 failures on the changed RTL.
+   * - 4
+     - d_cosim gives every output one delay, while the routed sequencer's
+       phases and enables leave 0.37 ns after its DAC codes at slow.
+     - minor
+     - The harness delays the phases and enables by the difference with
+       an XSPICE buffer, so the converter runs with the flow's delays at
+       each corner.
+     - adc_sine, adc_wake and adc_pd in the CI run with the flow's
+       delays.
+   * - 5
+     - When power-down is entered in a channel's tick 1, that channel's
+       reset rises half a tick after the first synchronised tick.
+     - note
+     - The cut of the t0 phases is a falling-edge register that still
+       holds from t0.5, so reset follows it half a tick later. The
+       datasheet states it. No analog block is hurt, because share and
+       slave are already low and the top plates only float for that
+       half tick.
+     - seq_bench enters power-down at every tick of the frame.

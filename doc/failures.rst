@@ -957,3 +957,33 @@ Run
    ``signoff sim signoff/athwart.toml model_blocks --corner typ`` and the
    block runs in build/exp/cb and build/exp/cb2 on 2026-12-20, against the
    words of adc_sine at typ from the CI run of that day.
+
+26. The routed sequencer missed setup at the slow corner
+========================================================
+
+Symptom
+   The first run of the sequencer through the OpenROAD flow read -0.485 ns
+   of setup slack at the slow corner on 63 endpoints. Route and hold were
+   clean, and the fast corner met.
+
+Cause
+   Every failing path was a half-tick path, from a rising-edge register to
+   a falling-edge one or back. Synthesis built the decodes of the tick
+   count, of the clks fall and of the bit on trial as if every input
+   arrived at once, so the comparator's decision, late in its half tick,
+   and the clks fall, sampled on the falling edge, met four to six gates
+   and their buffers before the next edge.
+
+Fix
+   The RTL registers the next tick (as a count and one-hot), the lock and
+   the clks fall at mid-tick, and the bit on trial on the rising edge, so
+   that each half-tick path starts from a register. The behaviour is
+   unchanged (seq_bench and seq_reset clean). Setup then read -0.083 ns on
+   five endpoints, all of them the comparator's capture into the DAC
+   registers, which the 0.63 ns DAC bound leaves no room to fix by clock
+   latency. seq_setup stays on the pending list (flow/README.md, section
+   4).
+
+Run
+   ``bash flow/seq_flow.sh`` in build/flow, six recorded attempts on
+   2026-12-20, and the CI run of that day (setup_slack_ns -0.0831).

@@ -31,24 +31,34 @@ Sections II and III).
 ## 1. Results
 
 The figures below come from the CI run of `signoff run signoff/athwart.toml`
-and `signoff run signoff/sampler.toml` on 2026-12-20, on transistors. The
-last column says whether a figure comes from the schematic or from the
-extracted layout. Only the sampling network is drawn, and the converter's
-benches still simulate its schematic (see section 2). "Seeds" are signoff's
-fixed mismatch samples of each corner.
+and `signoff run signoff/sampler.toml` on 2026-12-20 (section 4). The
+last column says whether a figure comes from transistors on the schematic,
+from the extracted layout, from the real-number model or from the routed
+sequencer. Only the sampling network is drawn, and the converter's benches
+still simulate its schematic (see section 2). "Seeds" are signoff's fixed
+mismatch samples of each corner. `doc/datasheet.rst` gives every figure
+with its conditions.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| SNDR, 64-sample sine, offsets subtracted (sndr_typ) | at least 44 dB | 49.1 dB | typ | transistors, schematic |
-| SNDR at every corner, two seeds (sndr_corners) | at least 40 dB | 47.8 dB worst (slow, seed 2), 47.8 to 50.2 dB | typ, slow, cold, fast | transistors, schematic |
-| channel offset before trim, A and B | reported | 0.03 and 0.00 LSB, up to 4.9 LSB on a seed (fast) | all four | transistors, schematic |
+| SNDR, 64-sample sine, offsets subtracted (sndr_typ) | at least 44 dB | 48.6 dB | typ | transistors, schematic |
+| SNDR at every corner, two seeds (sndr_corners) | at least 40 dB | 46.3 dB worst (fast, seed 1), 46.3 to 50.0 dB | typ, slow, cold, fast | transistors, schematic |
+| channel offset before trim, A and B | reported | 0.03 and 0.03 LSB, up to 4.9 LSB on a seed (fast) | all four | transistors, schematic |
 | analog power, vdda, vrefp and vrefn (analog_power) | at most 2 mW | 0.394 mW | typ | transistors, schematic |
-| fourth sample after power-down release (wake_error) | at most 1 LSB | 0 LSB (codes 238 to 240 at 0.85 V) | all four | transistors, schematic |
+| fourth sample after power-down release (wake_error) | at most 1 LSB | 0 LSB | all four | transistors, schematic |
 | first valid word after release, worst release phase (wake_first_valid, own row) | 4th instant | 4th | all four | transistors, schematic |
 | power-down current of the analog blocks (pd_current) | at most 5 uA | 2.15 uA | fast | transistors, schematic |
 | sampling THD at the top plates (sampling_thd) | at most -52 dBc | -67.4 dBc worst (fast), -70.1 at typ | all four | schematic |
 | image spur, slave_a 50 ps late, 8 seeds (image_spur) | at most -50 dBc (stretch -58) | -69.2 dBc worst of 8 seeds | slow | schematic |
-| bootstrap device stress (sampler_stress, own row) | at most 1.32 V | 1.436 V (fast), 1.423 V (cold), 1.374 V (typ), 1.351 V (slow), not met | all four | schematic |
+| model against transistors, same tone (model_agreement) | within 1.5 dB | 1.27 dB (49.86 against 48.59 dB), words within 1 LSB | typ | model and transistors |
+| model SNDR, 4096 points at 39.82 MHz (model_sndr4096, stretch) | at least 47 dB | 48.7 dB | typ | model |
+| model SNDR against the plan's 46 dB target (model_sndr_floor, own row) | at least 46 dB | 48.7 dB | typ | model |
+| sequencer bench around the model (seq_bench) | 0 failures | 0 of 345,417 checks | | RTL |
+| reset test in Icarus (seq_reset) | 0 unknown outputs | 0 of 127 checks | | RTL |
+| routed sequencer: violations, hold slack (seq_route, seq_hold) | 0, at least 0 | 0, 0.137 ns | slow, fast | routed |
+| routed sequencer: setup slack (seq_setup) | at least 0 | -0.083 ns at slow, not met | slow, fast | routed |
+| clk pin to DAC code at slow (seq_dac_delay, own row) | at most 0.63 ns | 0.544 ns | slow | routed |
+| bootstrap device stress (sampler_stress, own row) | at most 1.32 V | 1.436 V (fast), 1.423 V (cold), 1.373 V (typ), 1.351 V (slow), not met | all four | schematic |
 | comparator decision at 2 mV (comparator_decision, own row) | at most 1.25 ns | 0.36 (fast) to 0.88 ns (cold) | all four | schematic |
 | decisions lost in reset or of wrong sign (own rows) | 0 | 0 and 0 | all four | schematic |
 | comparator offset, 8 seeds (comparator_offset, own row) | at most 3 LSB | 1.46 LSB worst | typ | schematic |
@@ -56,8 +66,6 @@ fixed mismatch samples of each corner.
 | channel gain mismatch of the drawn sampling network, ideal equal loads (gain_mismatch, own row) | at most 0.2% | 0.085% worst (slow), 0.004% at typ | all four | extracted |
 | DRC (kit's KLayout deck) and LVS of the drawn sampling network | clean, match | clean, match | | drawn layout |
 | sampling THD on the extracted network (outside CI) | at most -52 dBc | -39.1 dBc (cold), -42.7 (fast), -50.8 (slow), not met | slow, cold, fast | extracted |
-| model against transistors (model_agreement) | within 1.5 dB | not built | typ | |
-| sequencer bench, reset test, route, setup, hold (seq_*) | 0 failures, 0 unknowns, 0 violations, slack 0 | not built | | |
 
 The sampling THD and image rows are specified on the extracted sampling
 network. The network is drawn and its own configuration passes, but on its
@@ -66,9 +74,13 @@ the THD and image figures above come from the schematic and
 sampler_extracted stays on the pending list.
 
 The spectrum of the typical run (`doc/spectrum_typ.png`, written by
-`scripts/plot_spectrum.py` from that run's codes) is shown below.
+`scripts/plot_spectrum.py` from that run's codes) and the SNDR of every
+corner and seed (`doc/sndr_corners.png`, written by `scripts/plot_sndr.py`
+from the run's `values.csv`) are shown below.
 
 ![spectrum of the 64-sample sine at typ](doc/spectrum_typ.png)
+
+![SNDR at each corner and seed](doc/sndr_corners.png)
 
 Every row of the specification that is not met yet, and every part not
 built yet, is listed in `signoff/pending`, which `make check` prints last.
@@ -110,57 +122,100 @@ wiring on the control nets slow the small gates of the bootstrap logic
 (note 23). The converter's benches therefore simulate the schematic until
 the extracted network meets sampling_thd.
 
-## 3. Run time
+## 3. Model and sequencer
+
+`model/athwart_model.sv` is a real-number SystemVerilog model of the macro
+for the chip's simulations. It holds the sequencer's own RTL and a model of
+the analog blocks that follows Zhu et al., Sections II and III: the
+second-order RC ladder of master and slave in tracking (eq. 2), each
+channel's gain and offset after the 1:1 share, kT/C noise, the binary CDAC
+with its attenuation, and the comparator's threshold, regeneration and
+noise. The difference of the channels' ladder delays is the only skew, and
+the model prints the interleaving SNDR of eq. (1) for it. The wake latency
+is the sequencer's. Its parameters come from block runs at the corner of
+each run (`benches/model`, `scripts/block_runs.py`). The comparator noise
+is an estimate from `.noise`, because ngspice has no periodic noise
+analysis, and it is labelled so wherever it is printed.
+
+The model bench (`scripts/model_bench.py full`) makes the block runs, runs
+the model on the 64-word tone of adc_sine and on a 4096-word record, and
+runs the same tone on transistors itself. The model and the transistors
+take the same stimulus, sampling instants and references, and their words
+differ by at most 1 LSB at typ. model_blocks (`scripts/model_bench.py
+blocks`) leaves out the transistor run, and its own row holds the model's
+4096-word SNDR to the plan's 46 dB target. The planted CDAC fault
+(`tests/faults/cdac_bit6_sized_as_bit5.patch`) takes it to 16.2 dB.
+
+The sequencer's testbench `tb/seq_bench.sv` runs the RTL around the model
+in Verilator and checks every word, phase and enable against the frame,
+power-down entry and release at every tick of the frame, and reset in
+mid-conversion. `tb/seq_reset.sv` is the reset test in Icarus. The planted
+logic fault (`tests/faults/wake_count_one_instant_short.patch`) gives 242
+failures. `flow/seq_flow.sh` takes the sequencer through the kit's stock
+OpenROAD flow and times the routed netlist at the kit's slow and fast
+Liberty with a 5% derate (`flow/README.md`). Route and hold are clean and
+the DAC codes leave 0.544 ns after the clk pin at slow, within the 0.63 ns
+that the CDAC's settling was closed against. Setup misses by 0.083 ns at
+slow, on the comparator's capture at mid-tick, and stays on the pending
+list. The co-simulation takes the flow's delays at each corner.
+
+## 4. Run time
 
 Each ngspice run uses one thread. The table below gives the CPU time of
 every run of the CI run of 2026-12-20 (ngspice's analysis time, with up to
 eight runs sharing eight cores) and their sum, from which the time on a
-smaller machine can be read off.
+smaller machine can be read off. The flow and the digital benches were
+timed with `/usr/bin/time` in runs of the same commands on the same day.
 
 | configuration | bench | runs | CPU-min per run | CPU-min |
 |---|---|---|---|---|
-| athwart | adc_sine | 9 | 7.2 to 8.5 (8.5 at typ) | 69.5 |
-| athwart | sampler | 12 | 4.6 to 5.2 | 59.2 |
-| athwart | comparator_offset | 8 | 0.9 to 1.2 | 8.2 |
-| athwart | adc_wake (two transients) | 4 | 0.9 to 1.1 | 3.8 |
-| athwart | comparator | 4 | 0.8 to 0.9 | 3.4 |
-| athwart | cdac_settle | 4 | 0.2 to 0.3 | 1.1 |
-| athwart | adc_pd | 1 | 0.3 | 0.3 |
-| athwart | planted fault (adc_pd at fast) | 1 | 0.5 | 0.5 |
-| sampler | sampler_gain (extracted network) | 4 | 0.8 to 0.9 | 3.4 |
-| total | | 47 | | 149.4 |
+| athwart | adc_sine | 9 | 7.5 to 9.6 (9.2 at typ) | 77.5 |
+| athwart | sampler | 12 | 4.9 to 5.8 | 65.1 |
+| athwart | model (block runs 1.8, transistor run 10.6, model 0.2) | 1 | 12.6 | 12.6 |
+| athwart | comparator_offset | 8 | 0.9 to 1.2 | 8.4 |
+| athwart | adc_wake (two transients) | 4 | 1.8 to 2.2 | 7.9 |
+| athwart | comparator | 4 | 0.8 to 1.2 | 4.1 |
+| athwart | seq_flow (OpenROAD flow and timing) | 1 | 2.1 | 2.1 |
+| athwart | model_blocks | 1 | 2.1 | 2.1 |
+| athwart | cdac_settle | 4 | 0.3 to 0.4 | 1.4 |
+| athwart | adc_pd | 1 | 0.4 | 0.4 |
+| athwart | seq_bench (Verilator build and run), seq_reset | 2 | 0.3 and 0.0 | 0.3 |
+| athwart | planted faults (adc_pd at fast, model_blocks, seq_bench) | 3 | 0.7, 1.9, 0.3 | 2.9 |
+| sampler | sampler_gain (extracted network) | 4 | 0.8 to 0.9 | 3.5 |
+| total | | 54 | | 188.3 |
 
-The CPU total is 149.4 CPU-minutes, under the budget of 200 (and the
-220 that the plan set), and each whole-converter run took at most 8.5
-CPU-minutes against its 12. The sampler configuration's DRC, LVS,
+The CPU total is 188.3 CPU-minutes, under the budget of 200, and each
+whole-converter run took at most 9.6 CPU-minutes (10.6 for the model
+bench's own) against its 12. The sampler configuration's DRC, LVS,
 extraction and the LVS of its planted fault took about half a minute of
-wall time besides its simulations. The whole CI run took 26 minutes on 8
-cores. The previous landing's CI runs of the same benches took 284 and
-327 CPU-minutes; the sampler bench now runs at reltol 2e-4 (failure note
-17) and saves fewer nodes, which accounts for about a fifth of its time,
-and the rest of the difference comes from the machine that ran them. A
-2-core machine would need about 75 minutes for the benches.
+wall time besides its simulations. The whole CI run took 36 minutes on 8
+cores. A 2-core machine would need about 95 minutes for the benches.
 
-## 4. Quick start
+## 5. Quick start
 
 Two commands do all the set-up on a fresh machine of this kind (IHP SG13G2
-PDK under `$PDK_ROOT`, ngspice, xschem, Verilator and `signoff` on the path).
+PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, ngspice,
+xschem, Verilator, Icarus Verilog, Magic, Yosys, OpenROAD and `signoff` on
+the path).
 
 | command | what it does |
 |---|---|
 | `make demo` | builds the cell netlists and the co-simulated sequencer, runs the whole converter on the 64-sample sine at the typical corner, prints its SNDR and writes the spectrum to `build/demo/spectrum_typ.png` |
 | `make check` | builds everything from source, runs the project's own tests (`pytest`), runs `signoff run` whole on each configuration in `signoff/`, then prints the pending list |
 
-`.ci/run` installs the packages it uses and calls `make check`. Two longer
-runs stay outside CI, and their results are recorded in
-`doc/corner_runs.rst`.
+`.ci/run` installs the packages it uses and calls `make check`. The commands
+below run parts by hand. The first two stay outside CI, and their results
+are recorded in `doc/corner_runs.rst`. The last two run the logic's
+benches and flow, which CI runs through signoff.
 
 | command | what it does |
 |---|---|
 | `make crossed` | the block benches at the crossed corners of `corners/crossed.toml` (fast MOS at 1.08 V and 105 C, slow MOS at 1.32 V and 0 C, skewed MOS, passives against transistors) |
 | `make wake-sweep` | adc_wake at typ with the power-down release at each of the five clk edges of a sampling period |
+| `make seq` | the sequencer's bench around the model and its reset test, into `build/seq` |
+| `make flow` | the sequencer through the OpenROAD flow and its timing, into `build/flow` |
 
-## 5. Pins
+## 6. Pins
 
 The macro's pins are listed in the table below. The analog blocks and the
 sequencer share clk, and the sequencer's outputs drive the analog blocks
@@ -172,7 +227,7 @@ inside the macro.
 | clk | in | 400 MHz SAR clock; its rising edges fire the comparators |
 | clks | in | 80 MHz sampling phase, high for two clk periods; its falling edge, on a rising clk edge, is the sampling instant |
 | rst_n | in | asynchronous reset, active low; the macro starts powered down |
-| pd | in | power-down request, sampled on the rising clk edge; it must not change from 0.5 ns before to 0.4 ns after that edge |
+| pd | in | power-down request, sampled on the rising clk edge; it must be stable from 0.70 ns to 0.18 ns before that edge (routed sequencer, slow and fast corners, 5% derate) |
 | code[7:0], valid, chan | out | output word, one valid strobe a sample, and its channel (0 for A) |
 | vrefp, vrefn | in | DAC references, 0.8725 V and 0.3275 V for 2.0 Vpp |
 | vdda, vddd, vss | supply | analog and logic supplies (1.08 to 1.32 V) and ground |
@@ -182,11 +237,10 @@ first with valid high, at every release phase outside pd's window. The
 first instant counted is the one on the clk edge that first samples the
 release. A release inside the window is counted from that edge or the next
 one, so its first valid word is that of the fourth or the fifth instant.
-The window is the setup and hold of sg13g2_dfrbpq_1 from the kit's Liberty
-with the spread of a two-level clock tree at the slow and fast corners, and
-the sequencer's flow will confirm it.
+The window is the setup and hold of pd at its pin on the routed
+sequencer (section 3), 0.70 ns and -0.18 ns with the 5% derate.
 
-## 6. Sign-off
+## 7. Sign-off
 
 The project needs `signoff`, the sign-off command installed on these
 machines, which simulates every bench of `signoff/athwart.toml` at the
@@ -201,7 +255,7 @@ on the pending list. The project writes no check of its own for what
 `signoff` judges. While designing, one bench at one corner runs with
 `signoff sim signoff/athwart.toml BENCH --corner typ`.
 
-## 7. Contents
+## 8. Contents
 
 The source tree is laid out as follows.
 
@@ -211,23 +265,27 @@ The source tree is laid out as follows.
 | `layout/` | Magic script of the drawn sampling network |
 | `spice/` | hand-written levels above: `sampler.spice` (the drawn cell's top, holding both children), `athwart_core.spice` |
 | `rtl/` | sequencer `athwart_seq.sv`, its channel `athwart_sar.sv` and the d_cosim wrapper |
-| `benches/` | ngspice testbenches and the shared harness of the whole converter |
-| `scripts/` | measurement code (capture, spectrum, stress) and bench post-processing |
+| `model/` | real-number model of the macro (`athwart_model.sv`, `athwart_analog.sv`) and its tone testbench |
+| `tb/` | the sequencer's self-checking bench around the model and its Icarus reset test |
+| `flow/` | the sequencer's OpenROAD flow, constraints and timing script (`flow/README.md`) |
+| `benches/` | ngspice testbenches, the shared harness of the whole converter, and the model's block runs (`benches/model/`) |
+| `scripts/` | measurement code (capture, spectrum, stress, linearity, sampler tracking), the block runs and model bench, the flow's report parser, and plot generators |
 | `tests/` | tests of the measurement code, their cases, and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `corners/` | crossed-corner configuration for runs outside CI |
-| `doc/` | design review, design failures log and the runs outside CI |
+| `doc/` | datasheet, design review, design failures log, the runs outside CI, and plots |
 
-## 8. Notes
+## 9. Notes
 
 The whole-converter decks use the trapezoidal method with `xtrtol=7` and
 `xmu=0.49`, a 0.1 ns maximum step and 1 ps bridge edges. Failure note 7 in
 `doc/failures.rst` records that they change no word by more than 1 LSB
 against the gear run that the first landing used.
 
-The sequencer's delay in the co-simulation is the kit's Liberty sum from
-the clk pin through an inverter, two clock-tree buffers and
-sg13g2_dfrbpq_1, with a 5% derate (0.63, 0.41 and 0.27 ns at 1.08, 1.20
-and 1.32 V), and a transistor-level sg13g2_buf_2 follows it. The sequencer's
-OpenROAD flow, its own benches and the real-number model are not built yet
-and stand on the pending list.
+The sequencer's delays in the co-simulation come from its routed netlist
+with a 5% derate (`flow/seq_flow.sh`): 0.544, 0.345 and 0.228 ns from the
+clk pin to the DAC codes at 1.08, 1.20 and 1.32 V, and 0.917, 0.584 and
+0.390 ns to the phases and enables, which an XSPICE buffer in the harness
+adds after d_cosim's single delay. A transistor-level sg13g2_buf_2 follows
+each output. The flow's fast Liberty is at -40 C, so the fast corner's
+delays are optimistic at 105 C.
