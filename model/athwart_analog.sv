@@ -87,7 +87,7 @@ module athwart_analog (
 
     // xorshift64 and Box-Muller, so that Icarus and Verilator draw the same
     // sequence from the same seed
-    logic [63:0] noise_state = 64'h9E3779B97F4A7C15;
+    logic [63:0] noise_state;
 
     function automatic real plusarg(string name, real fallback);
         real value;
@@ -211,30 +211,49 @@ module athwart_analog (
     real top_a = 0.0;
     real top_b = 0.0;
 
-    always @(negedge slave_a) begin
-        v_hold_a = v_hold_a + gaussian(ktc_hold);
-        held_a   = v_hold_a;
-    end
+    // A phase counts as ended only after it was seen high, because a
+    // four-state simulator also calls the step from x to 0 at reset a
+    // falling edge, and a noise draw there would shift every later one.
+    logic tracking_a = 1'b0, tracking_b = 1'b0;
+    logic sharing_a  = 1'b0, sharing_b  = 1'b0;
 
-    always @(negedge slave_b) begin
-        v_hold_b = v_hold_b + gaussian(ktc_hold);
-        held_b   = v_hold_b;
-    end
+    always @(posedge slave_a) tracking_a = 1'b1;
+    always @(posedge slave_b) tracking_b = 1'b1;
+    always @(posedge share_a) sharing_a  = 1'b1;
+    always @(posedge share_b) sharing_b  = 1'b1;
+
+    always @(negedge slave_a)
+        if (tracking_a) begin
+            tracking_a = 1'b0;
+            v_hold_a   = v_hold_a + gaussian(ktc_hold);
+            held_a     = v_hold_a;
+        end
+
+    always @(negedge slave_b)
+        if (tracking_b) begin
+            tracking_b = 1'b0;
+            v_hold_b   = v_hold_b + gaussian(ktc_hold);
+            held_b     = v_hold_b;
+        end
 
     // The hold capacitor keeps the shared charge, from which the next
     // tracking phase starts.
     always @(posedge reset_a) top_a = 0.0;
     always @(posedge reset_b) top_b = 0.0;
 
-    always @(negedge share_a) begin
-        top_a    = gain_a * v_hold_a + offset_a + gaussian(ktc_share);
-        v_hold_a = gain_a * v_hold_a;
-    end
+    always @(negedge share_a)
+        if (sharing_a) begin
+            sharing_a = 1'b0;
+            top_a     = gain_a * v_hold_a + offset_a + gaussian(ktc_share);
+            v_hold_a  = gain_a * v_hold_a;
+        end
 
-    always @(negedge share_b) begin
-        top_b    = gain_b * v_hold_b + offset_b + gaussian(ktc_share);
-        v_hold_b = gain_b * v_hold_b;
-    end
+    always @(negedge share_b)
+        if (sharing_b) begin
+            sharing_b = 1'b0;
+            top_b     = gain_b * v_hold_b + offset_b + gaussian(ktc_share);
+            v_hold_b  = gain_b * v_hold_b;
+        end
 
     // ------------------------------------------------------------------------
     // CDAC and comparator
