@@ -17,7 +17,7 @@ MODEL_SRC  := rtl/athwart_seq.sv rtl/athwart_sar.sv model/athwart_analog.sv \
               model/athwart_model.sv model/athwart_model_tb.sv
 MODEL      := $(BUILD)/model/athwart_model_tb
 
-.PHONY: all netlists layouts cosim model seq flow test check demo crossed wake-sweep clean
+.PHONY: all netlists layouts cosim model seq flow test check demo crossed wake-sweep loaded clean
 
 all: netlists layouts cosim model
 
@@ -133,6 +133,16 @@ WAKE_RELEASES := 40.3n,42.8n,45.3n,47.8n,50.3n
 wake-sweep: all
 	signoff sim signoff/athwart.toml adc_wake --corner typ \
 	    --at t_pd_off=$(WAKE_RELEASES) -j $(JOBS) --out $(BUILD)/wake_sweep
+
+# the sampler at cold with 100 fF to vss on every control net
+LOADED := $(BUILD)/netlist_loaded
+
+loaded: netlists
+	@mkdir -p $(LOADED)
+	$(PYTHON) scripts/load_controls.py $(BUILD)/netlist/sampler.spice 100f $(LOADED)/sampler.spice
+	cp $(BUILD)/netlist/cdac.spice $(BUILD)/netlist/comparator.spice $(LOADED)/
+	signoff sim corners/loaded.toml sampler --corner cold --samples 0 \
+	    --out $(BUILD)/loaded
 
 clean:
 	rm -rf $(BUILD)
