@@ -111,7 +111,7 @@ check: all test
 DEMO_RUN := $(BUILD)/signoff/athwart.sim.adc_sine/spec/adc_sine/typ
 
 demo: all
-	signoff sim signoff/athwart.toml adc_sine --corner typ
+	signoff sim signoff/athwart.toml adc_sine --corner typ --samples 0
 	$(PYTHON) scripts/plot_spectrum.py $(DEMO_RUN)/codes.txt $(BUILD)/demo/spectrum_typ.png
 	@echo "spectrum: $(BUILD)/demo/spectrum_typ.png"
 

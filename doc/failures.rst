@@ -483,7 +483,6 @@ Run
    the earlier master with the new slave pair 179 to 182. With the slave
    pair mended, 238 in both runs.
 
-<<<<<<< Updated upstream
 17. Sampler run time
 ====================
 
@@ -766,7 +765,7 @@ Run
    xtrtol 10 at slow and cold, with trap, xmu 0.49 and reltol 1e-3 as in
    the deck. The 64 recorded words were compared at the same strobe
    instants. Between 4 and 11 runs shared the eight cores.
-=======
+
 19. Drawn devices four to ten times too wide
 ============================================
 
@@ -869,7 +868,6 @@ Run
    ``signoff run signoff/sampler.toml --only spec`` after each step:
    5.1%, 1.25%, 0.58%, 0.48%, 0.31% and 0.51% worst, then 0.004% (typ),
    0.085% (slow), 0.03% (cold) and 0.05% (fast).
->>>>>>> Stashed changes
 
 23. Sampling THD of the drawn network at -39 dBc
 ================================================

@@ -50,3 +50,80 @@ def test_resolve_takes_whichever_name_is_written():
     assert sampler_post.resolve(found, schematic)[0][1] == "v(xdut.xmaster.a)"
     # a node in neither form stays as written, so max_stress reports it missing
     assert sampler_post.resolve(found, {"v(clks)": [0.0]})[0][1] == "v(xdut.xmaster.a)"
+
+
+# ----------------------------------------------------------------------------
+# top plates held while the channel converts
+# ----------------------------------------------------------------------------
+
+def held_plates(kick_a=0.0, kick_b=0.0):
+    """Flat top plates with one step of each channel's p side at t8.0 of
+    the frame of samples 10 and 11."""
+    time = np.linspace(0.0, 861e-9, 86101)
+    top = {"time": time}
+    for name in ("v(top_a_p)", "v(top_a_n)", "v(top_b_p)", "v(top_b_n)"):
+        top[name] = np.full_like(time, 0.30)
+    for sample, kick, name in ((10, kick_a, "v(top_a_p)"), (11, kick_b, "v(top_b_p)")):
+        t0 = sampler_post.FIRST_INSTANT + sample * sampler_post.SAMPLE_PERIOD
+        late = (time >= t0 + 8.0 * sampler_post.TICK) & (time < t0 + 10 * sampler_post.TICK)
+        top[name][late] += kick
+    return top
+
+
+def test_disturbance_reads_a_known_step_in_lsb():
+    moved, plate, sample = sampler_post.disturbance(held_plates(kick_a=1e-3), 2e-3)
+    assert abs(moved - 0.5) < 1e-6
+    assert plate == "v(top_a_p,top_a_n)" and sample == 10
+    moved, plate, _ = sampler_post.disturbance(held_plates(kick_a=1e-3), 1e-3,
+                                               differential=False)
+    assert abs(moved - 1.0) < 1e-6 and plate == "v(top_a_p)"
+
+
+def test_disturbance_picks_the_larger_channel_in_both_orders():
+    moved, plate, _ = sampler_post.disturbance(held_plates(kick_a=1e-3, kick_b=-3e-3), 2e-3)
+    assert abs(moved - 1.5) < 1e-6 and plate == "v(top_b_p,top_b_n)"
+    moved, plate, _ = sampler_post.disturbance(held_plates(kick_a=-3e-3, kick_b=1e-3), 2e-3)
+    assert abs(moved - 1.5) < 1e-6 and plate == "v(top_a_p,top_a_n)"
+
+
+def test_disturbance_takes_a_common_kick_only_side_by_side():
+    top = held_plates()
+    t0 = sampler_post.FIRST_INSTANT + 10 * sampler_post.SAMPLE_PERIOD
+    both = (top["time"] > t0 + 6.1 * sampler_post.TICK) & (top["time"] < t0 + 6.3 * sampler_post.TICK)
+    top["v(top_a_p)"][both] += 5e-3
+    top["v(top_a_n)"][both] += 5e-3
+    assert sampler_post.disturbance(top, 2e-3)[0] < 1e-9
+    assert abs(sampler_post.disturbance(top, 1e-3, differential=False)[0] - 5.0) < 1e-6
+
+
+def test_disturbance_ignores_a_step_outside_the_held_window():
+    top = held_plates()
+    t0 = sampler_post.FIRST_INSTANT + 10 * sampler_post.SAMPLE_PERIOD
+    # the share before t2.0 and the next frame's reset after t9.5
+    top["v(top_a_p)"][top["time"] < t0 + 1.9 * sampler_post.TICK] = 0.0
+    moved, _, _ = sampler_post.disturbance(top, 2e-3)
+    assert moved < 1e-9
+
+
+def test_disturbance_fails_on_a_short_record():
+    top = held_plates()
+    short = top["time"] < 150e-9
+    top = {name: values[short] for name, values in top.items()}
+    try:
+        sampler_post.disturbance(top, 2e-3)
+    except ValueError as error:
+        assert "conversions" in str(error)
+    else:
+        raise AssertionError("a record of a few conversions was accepted")
+
+
+def test_gain_of_a_known_tone():
+    n = np.arange(64)
+    x = 0.441 * np.sin(2 * np.pi * sampler_post.SIGNAL_BIN * n / 64 + 0.3)
+    assert abs(sampler_post.gain(x) - 0.49) < 1e-9
+    try:
+        sampler_post.gain(np.zeros(64))
+    except ValueError:
+        pass
+    else:
+        raise AssertionError("a record without signal gave a gain")
