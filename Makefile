@@ -44,9 +44,10 @@ $(BUILD)/netlist/sampler.spice: spice/sampler.spice $(BUILD)/netlist/master_swit
 
 layouts: $(LAYOUTS)
 
-$(BUILD)/gds/%.gds: layout/%.tcl
+# the script reads each cell's devices from its netlist
+$(BUILD)/gds/%.gds: layout/%.tcl $(NETLISTS)
 	@mkdir -p $(@D) && rm -f $@
-	cd $(@D) && LAYOUT_OUT=. magic -dnull -noconsole -rcfile $(MAGICRC) \
+	cd $(@D) && LAYOUT_OUT=. LAYOUT_NETLISTS=$(abspath $(BUILD)/netlist) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(abspath $<) < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 $(@D)/$*.log; exit 1; }
 

@@ -4,8 +4,10 @@
 #
 # magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sampler.tcl
 #
-# Two device rows face one routing channel. The p half sits in the top row and
-# the n half is its mirror image in the bottom row. The logic, shared by both
+# Every device and capacitor, with its size and nets, is read from the
+# cells' netlists, and the placement below names each one. Two device rows
+# face one routing channel. The p half sits in the top row and the n half is
+# its mirror image in the bottom row. The logic, shared by both
 # halves, sits in the bottom row alone, beside the devices it drives, with
 # the top row left empty above it. Every terminal rises straight into the
 # channel (S/D on Metal4, gates and bodies on Metal2) and lands on its net's
@@ -115,185 +117,222 @@ proc logic {name type args} {
 }
 
 # ----------------------------------------------------------------------------
-# Master logic
+# Netlists of the cells, as make netlists writes them
 # ----------------------------------------------------------------------------
 
-logic m_enable_p   p {*}[plain 2   1 m_enable   pd_ana     vdda        vdda]
-logic m_enable_n   n {*}[plain 0.3 1 m_enable   pd_ana     vss         vss]
-logic hold_pa      p {*}[plain 3   1 hold       clks       vdda        vdda]
-logic hold_na      n {*}[plain 3   1 hold       clks       hold_stack  vss]
-logic hold_pb      p {*}[plain 3   1 hold       m_enable   vdda        vdda]
-logic hold_nb      n {*}[plain 3   1 hold_stack m_enable   vss         vss]
-logic track_p      p {*}[plain 2   1 track      hold       vdda        vdda]
-logic track_n      n {*}[plain 1   1 track      hold       vss         vss]
-logic m_delay_1_p  p {*}[plain 0.5 1 m_delay_1  track      vdda        vdda]
-logic m_delay_1_n  n {*}[plain 0.3 1 m_delay_1  track      vss         vss]
-logic m_delay_2_p  p {*}[plain 0.5 1 m_delay_2  m_delay_1  vdda        vdda]
-logic m_delay_2_n  n {*}[plain 0.3 1 m_delay_2  m_delay_1  vss         vss]
-logic m_delay_3_p  p {*}[plain 0.5 1 m_delay_3  m_delay_2  vdda        vdda]
-logic m_delay_3_n  n {*}[plain 1   1 m_delay_3  m_delay_2  vss         vss]
-logic m_delay_4_p  p {*}[plain 2   1 m_delay_4  m_delay_3  vdda        vdda]
-logic m_delay_4_n  n {*}[plain 0.5 1 m_delay_4  m_delay_3  vss         vss]
-logic late_pa      p {*}[plain 1   1 hold_late  m_delay_2  vdda        vdda]
-logic late_na      n {*}[plain 1   1 hold_late  m_delay_4  late_stack  vss]
-logic late_pb      p {*}[plain 1   1 hold_late  m_delay_4  vdda        vdda]
-logic late_nb      n {*}[plain 1   1 late_stack m_delay_2  vss         vss]
+set netlist_dir [expr {[info exists env(LAYOUT_NETLISTS)] ? $env(LAYOUT_NETLISTS) : "build/netlist"}]
+
+# Inner nets take the cell's prefix, ports keep the sampler's names.
+set prefixes {master_switch m_ slave_pair {} share_pair h_}
+
+proc microns {value} {
+    if {[regexp {^([0-9.eE+-]+)u$} $value -> number]} { return [expr {double($number)}] }
+    if {[regexp {^[0-9.eE+-]+$} $value]} { return [expr {$value * 1e6}] }
+    error "size $value not in um or m"
+}
+
+proc read_cell {cell} {
+    global netlist_dir prefixes parts
+    set path [file join $netlist_dir $cell.spice]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set prefix [dict get $prefixes $cell]
+    set ports {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} { continue }
+        set word [string tolower [lindex $fields 0]]
+        if {$word eq ".subckt" && [lindex $fields 1] eq $cell} {
+            set inside 1
+            set ports [lrange $fields 2 end]
+            continue
+        }
+        if {$word eq ".ends"} { set inside 0; continue }
+        if {!$inside || ![string match x* $word]} { continue }
+        set name [string range [lindex $fields 0] 1 end]
+        set params {}
+        foreach field $fields {
+            if {[regexp {^(\w+)=(\S+)$} $field -> key value]} { dict set params $key $value }
+        }
+        set model [lindex $fields [expr {[string match xc* $word] ? 3 : 5}]]
+        switch -- $model {
+            sg13_lv_nmos - sg13_lv_pmos {
+                set nets {}
+                foreach net [lrange $fields 1 4] {
+                    lappend nets [expr {$net in $ports ? $net : "$prefix$net"}]
+                }
+                if {[microns [dict get $params l]] != 0.13} { error "$cell $name: L is not 0.13 um" }
+                set type [expr {$model eq "sg13_lv_pmos" ? "p" : "n"}]
+                dict set parts $cell:$name [list mos $type [microns [dict get $params w]] {*}$nets]
+            }
+            cap_cmim {
+                set nets {}
+                foreach net [lrange $fields 1 2] {
+                    lappend nets [expr {$net in $ports ? $net : "$prefix$net"}]
+                }
+                set w [microns [dict get $params w]]
+                if {abs($w - [microns [dict get $params l]]) > 1e-6} { error "$cell $name: MIM not square" }
+                dict set parts $cell:$name [list cap $w {*}$nets]
+            }
+            default { error "$cell $name: no layout for model $model" }
+        }
+    }
+    if {![llength $ports]} { error "$path: no subcircuit $cell" }
+}
+
+set parts {}
+foreach cell {master_switch slave_pair share_pair} {
+    if {[file exists [file join $netlist_dir $cell.spice]]} { read_cell $cell }
+}
+set placed {}
+
+# fingers of at most 4 um
+proc fingers {w} { return [expr {max(1, int(ceil($w / 4.0 - 1e-9)))}] }
+
+proc part {key} {
+    global parts placed
+    if {![dict exists $parts $key]} { error "no device $key in the netlists" }
+    if {$key in $placed} { error "device $key placed twice" }
+    lappend placed $key
+    return [dict get $parts $key]
+}
+
+# the n-half device whose every terminal is the twin of the p-half one
+proc mirror_of {key} {
+    global parts
+    lassign [dict get $parts $key] kind type w d g s b
+    set cell [lindex [split $key :] 0]
+    foreach {other value} $parts {
+        lassign $value okind otype ow od og os ob
+        if {$other eq $key || $okind ne "mos" || $otype ne $type || $ow != $w} { continue }
+        if {![string match $cell:* $other]} { continue }
+        set tg [twin $g]; set tb [twin $b]
+        if {$og eq $tg && $ob eq $tb &&
+            (($od eq [twin $d] && $os eq [twin $s]) || ($od eq [twin $s] && $os eq [twin $d]))} {
+            return $other
+        }
+    }
+    error "no mirrored twin of $key"
+}
+
+# a pair of mirrored devices, named by the p-half one
+proc place_pair {key} {
+    lassign [part $key] kind type w d g s b
+    part [mirror_of $key]
+    pair $key $type {*}[plain $w [fingers $w] $d $g $s $b]
+}
+
+proc place_logic {key} {
+    lassign [part $key] kind type w d g s b
+    if {[twin $d] ne $d || [twin $g] ne $g || [twin $s] ne $s} {
+        error "$key is on one half, place it as a pair"
+    }
+    logic $key $type {*}[plain $w [fingers $w] $d $g $s $b]
+}
+
+proc place {cell kind names} {
+    foreach name $names { place_$kind $cell:$name }
+}
+
+# Both slaves of a polarity as one device, A B B A, around the shared mp
+# strips.
+proc place_slaves {first second} {
+    global slaves_x
+    lassign [part slave_pair:$first] kind type w d g s b
+    lassign [part slave_pair:$second] other_kind other_type other_w other_d other_g other_s
+    part [mirror_of slave_pair:$first]
+    part [mirror_of slave_pair:$second]
+    if {$w != $other_w || $d ne $other_d} { error "slaves $first and $second differ" }
+    set slaves_x [expr {$::cursor + $::gap_nn + [outline n [expr {$w / 2.0}] 4]}]
+    pair slaves n [expr {$w / 2.0}] 4 [list $s $d $other_s $d $s] [list $g $other_g $other_g $g] $b
+}
+
+# ============================================================================
+# Placement, left to right
+# ============================================================================
 
 # ----------------------------------------------------------------------------
-# Master switch, both polarities
+# Master logic, then the master switch of both polarities
 # ----------------------------------------------------------------------------
 
+place master_switch logic {
+    Menable_p Menable_n Mhold_pa Mhold_na Mhold_pb Mhold_nb Mtrack_p Mtrack_n
+    Mdelay_1_p Mdelay_1_n Mdelay_2_p Mdelay_2_n Mdelay_3_p Mdelay_3_n
+    Mdelay_4_p Mdelay_4_n Mlate_pa Mlate_na Mlate_pb Mlate_nb
+}
 set master_start $cursor
-pair m_switch      n {*}[plain 16  4  mp               m_gate_p   inp              vss]
-pair m_bottom_in   n {*}[plain 3   1  m_boost_bottom_p m_gate_p   inp              vss]
-pair m_bottom_gnd  n {*}[plain 3   1  m_boost_bottom_p hold_late  vss              vss]
-pair m_pull_kick   n {*}[plain 1   1  m_pull_p         track      m_boost_bottom_p vss]
-pair m_charge      p {*}[plain 2   1  m_boost_top_p    m_gate_p   vdda             m_boost_top_p]
-pair m_relief      n {*}[plain 40  10 m_gate_p         vdda       m_relief_p       vss]
-pair m_pass        p {*}[plain 6   2  m_gate_p         m_pull_p   m_boost_top_p    m_boost_top_p]
-pair m_discharge   n {*}[plain 4   1  m_relief_p       hold       vss              vss]
-pair m_pass_off    p {*}[plain 4   1  m_pull_p         m_gate_p   m_boost_top_p    m_boost_top_p]
-pair m_clamp       p {*}[plain 3   1  m_relief_p       hold       vdda             vdda]
-pair m_pull_up     p {*}[plain 0.5 1  m_pull_p         track      vdda             vdda]
-pair m_pull_fast   p {*}[plain 2   1  m_pull_p         clks       vdda             vdda]
+place master_switch pair {
+    Mswitch_p Mbottom_in_p Mbottom_gnd_p Mpull_kick_p Mcharge_p Mrelief_p
+    Mpass_p Mdischarge_p Mpass_off_p Mclamp_p Mpull_up_p Mpull_fast_p
+}
 set master_end $cursor
 
 # ----------------------------------------------------------------------------
 # Slave section: channel A, its logic, the shared boost and its logic around
-# both slaves, then channel B's logic and channel B, so that A and B mirror
-# about the slaves and idle_a and idle_b reach the boost NAND alike
+# both slaves, then channel B's logic and channel B, mirrored about the
+# slaves
 # ----------------------------------------------------------------------------
 
-proc channel {c o} {
-    # outer end first; the cross-coupled gap_cut and the share switches sit
-    # next to the slaves, so gate and hold tracks stay short
-    set order {
-        clamp discharge lower_up gap_on lower_kick upper_off upper_on upper
-        relief lower_hold mid lower share_n share_p gap_cut
-    }
-    if {$c eq "b"} { set order [lreverse $order] }
-    foreach part $order {
-        switch -- $part {
-            relief     { pair ${part}_$c n {*}[plain 16  4 gate_${c}_p    vdda          relief_${c}_p   vss] }
-            upper_off  { pair ${part}_$c n {*}[plain 1   1 upper_${c}_p   stack_${c}_p  lower_${c}_p    vss] }
-            lower_kick { pair ${part}_$c n {*}[plain 1   1 lower_${c}_p   active_$c     s_boost_bottom_p vss] }
-            lower_hold { pair ${part}_$c n {*}[plain 1   1 lower_${c}_p   gate_${c}_p   s_boost_bottom_p vss] }
-            discharge  { pair ${part}_$c n {*}[plain 3   1 relief_${c}_p  idle_$c       vss             vss] }
-            upper      { pair ${part}_$c p {*}[plain 6   2 stack_${c}_p   upper_${c}_p  s_boost_top_p   s_boost_top_p] }
-            upper_on   { pair ${part}_$c p {*}[plain 1   1 upper_${c}_p   stack_${c}_p  s_boost_top_p   s_boost_top_p] }
-            gap_cut    { pair ${part}_$c p {*}[plain 0.5 1 upper_${c}_p   gate_${o}_p   gap_${c}_p      s_boost_top_p] }
-            lower      { pair ${part}_$c p {*}[plain 6   2 gate_${c}_p    lower_${c}_p  stack_${c}_p    stack_${c}_p] }
-            mid        { pair ${part}_$c p {*}[plain 1   1 stack_${c}_p   gate_${c}_p   vdda            stack_${c}_p] }
-            gap_on     { pair ${part}_$c p {*}[plain 1   1 gap_${c}_p     active_$c     vdda            vdda] }
-            lower_up   { pair ${part}_$c p {*}[plain 0.5 1 lower_${c}_p   active_$c     vdda            vdda] }
-            clamp      { pair ${part}_$c p {*}[plain 1.5 1 relief_${c}_p  idle_$c       vdda            vdda] }
-            share_n    { pair ${part}_$c n {*}[plain 32  8 hold_${c}_p    joined_$c     top_${c}_p      vss] }
-            share_p    { pair ${part}_$c p {*}[plain 32  8 top_${c}_p     apart_$c      hold_${c}_p     vdda] }
-        }
-    }
+set channel_parts {
+    Mclamp_C_p Mdischarge_C_p Mlower_up_C_p Mgap_on_C_p Mlower_kick_C_p
+    Mupper_off_C_p Mupper_on_C_p Mupper_C_p Mrelief_C_p Mlower_hold_C_p
+    Mmid_C_p Mlower_C_p Mshare_n_C_p Mshare_p_C_p Mgap_cut_C_p
+}
+set channel_logic {
+    Midle_C_pa Midle_C_na Midle_C_pb Midle_C_nb Mactive_C_p Mactive_C_n
+    Mapart_C_pa Mapart_C_na Mapart_C_pb Mapart_C_nb Mjoined_C_p Mjoined_C_n
 }
 
-proc channel_logic {c} {
-    set gates {
-        idle_pa   p 2   1 idle_C         slave_C    vdda           vdda
-        idle_na   n 2   1 idle_C         slave_C    idle_C_stack   vss
-        idle_pb   p 2   1 idle_C         s_enable   vdda           vdda
-        idle_nb   n 2   1 idle_C_stack   s_enable   vss            vss
-        active_p  p 1   1 active_C       idle_C     vdda           vdda
-        active_n  n 0.5 1 active_C       idle_C     vss            vss
-        apart_pa  p 4   1 apart_C        share_C    vdda           vdda
-        apart_na  n 4   1 apart_C        share_C    apart_C_stack  vss
-        apart_pb  p 4   1 apart_C        s_enable   vdda           vdda
-        apart_nb  n 4   1 apart_C_stack  s_enable   vss            vss
-        joined_p  p 8   2 joined_C       apart_C    vdda           vdda
-        joined_n  n 4   1 joined_C       apart_C    vss            vss
-    }
-    set gates [string map [list _C _$c] $gates]
-    if {$c eq "a"} { set gates [lreverse_rows $gates 8] }
-    foreach {name type width nf d g s b} $gates {
-        logic ${name}_$c $type {*}[plain $width $nf $d $g $s $b]
-    }
+place slave_pair pair  [string map {_C_ _a_} $channel_parts]
+place slave_pair logic [lreverse [string map {_C_ _a_} $channel_logic]]
+place slave_pair logic {
+    Mboost_pa Mboost_na Mrest_p Mrest_n Mdelay_1_p Mdelay_1_n
+    Mdelay_2_p Mdelay_2_n Menable_p Menable_n
 }
-
-# rows of a flat list in reverse order, for the mirrored side
-proc lreverse_rows {items size} {
-    set rows {}
-    for {set i [expr {[llength $items] - $size}]} {$i >= 0} {incr i -$size} {
-        lappend rows {*}[lrange $items $i [expr {$i + $size - 1}]]
-    }
-    return $rows
+place slave_pair pair {Mbottom_in_p Mbottom_gnd_p Mpull_kick_p Mpull_p Mcharge_p Mrelief_p}
+place_slaves Mslave_a_p Mslave_b_p
+place slave_pair pair {Mpass_p Mdischarge_p Mpass_off_p Mclamp_p Mpull_up_p}
+place slave_pair logic {
+    Mboost_pb Mboost_nb Mdelay_3_p Mdelay_3_n Mdelay_4_p Mdelay_4_n
+    Mrest_late_pa Mrest_late_na Mrest_late_pb Mrest_late_nb
 }
-
-set slave_start $cursor
-channel a b
-channel_logic a
-
-# boost logic, left half: the NAND's idle_a inputs, rest and the first delays
-logic boost_pa       p {*}[plain 1   1 boost       idle_a     vdda         vdda]
-logic boost_na       n {*}[plain 1   1 boost       idle_a     boost_stack  vss]
-logic rest_p         p {*}[plain 1   1 rest        boost      vdda         vdda]
-logic rest_n         n {*}[plain 0.5 1 rest        boost      vss          vss]
-logic s_delay_1_p    p {*}[plain 0.5 1 s_delay_1   boost      vdda         vdda]
-logic s_delay_1_n    n {*}[plain 0.3 1 s_delay_1   boost      vss          vss]
-logic s_delay_2_p    p {*}[plain 0.5 1 s_delay_2   s_delay_1  vdda         vdda]
-logic s_delay_2_n    n {*}[plain 0.3 1 s_delay_2   s_delay_1  vss          vss]
-logic s_enable_p     p {*}[plain 2   1 s_enable    pd_ana     vdda         vdda]
-logic s_enable_n     n {*}[plain 0.3 1 s_enable    pd_ana     vss          vss]
-
-# shared boost around the slaves
-pair s_bottom_in   n {*}[plain 3   1  s_boost_bottom_p s_boost_gate_p mp           vss]
-pair s_bottom_gnd  n {*}[plain 2   1  s_boost_bottom_p rest_late  vss              vss]
-pair s_pull_kick   n {*}[plain 1   1  s_pull_p         boost      s_boost_bottom_p vss]
-pair s_pull        n {*}[plain 1   1  s_pull_p         s_boost_gate_p s_boost_bottom_p vss]
-pair s_charge      p {*}[plain 2   1  s_boost_top_p    s_boost_gate_p vdda         s_boost_top_p]
-pair s_relief      n {*}[plain 16  4  s_boost_gate_p   vdda       s_relief_p       vss]
-
-# slaves A and B interdigitated, A B B A, around the shared mp strips;
-# two fingers of 5 um each
-set slaves_x [expr {$cursor + $gap_nn + [outline n 5 4]}]
-pair slaves n 5 4 {hold_a_p mp hold_b_p mp hold_a_p} \
-    {gate_a_p gate_b_p gate_b_p gate_a_p} vss
-
-pair s_pass        p {*}[plain 3   1  s_boost_gate_p   s_pull_p   s_boost_top_p    s_boost_top_p]
-pair s_discharge   n {*}[plain 3   1  s_relief_p       rest       vss              vss]
-pair s_pass_off    p {*}[plain 2   1  s_pull_p         s_boost_gate_p s_boost_top_p s_boost_top_p]
-pair s_clamp       p {*}[plain 1.5 1  s_relief_p       rest       vdda             vdda]
-pair s_pull_up     p {*}[plain 0.5 1  s_pull_p         boost      vdda             vdda]
-
-# boost logic, right half: the NAND's idle_b inputs and the late rest
-logic boost_pb       p {*}[plain 1   1 boost       idle_b     vdda         vdda]
-logic boost_nb       n {*}[plain 1   1 boost_stack idle_b     vss          vss]
-logic s_delay_3_p    p {*}[plain 0.5 1 s_delay_3   s_delay_2  vdda         vdda]
-logic s_delay_3_n    n {*}[plain 1   1 s_delay_3   s_delay_2  vss          vss]
-logic s_delay_4_p    p {*}[plain 2   1 s_delay_4   s_delay_3  vdda         vdda]
-logic s_delay_4_n    n {*}[plain 0.5 1 s_delay_4   s_delay_3  vss          vss]
-logic rest_late_pa   p {*}[plain 1   1 rest_late   s_delay_4  vdda         vdda]
-logic rest_late_na   n {*}[plain 1   1 rest_late   s_delay_4  rest_late_stack vss]
-logic rest_late_pb   p {*}[plain 1   1 rest_late   s_delay_2  vdda         vdda]
-logic rest_late_nb   n {*}[plain 1   1 rest_late_stack s_delay_2 vss        vss]
-
-channel_logic b
-channel b a
-set slave_end $cursor
+place slave_pair logic [string map {_C_ _b_} $channel_logic]
+place slave_pair pair  [lreverse [string map {_C_ _b_} $channel_parts]]
 set width $cursor
 
 # ============================================================================
-# Capacitors: name w net_top net_bottom x (p half; the n half mirrors)
+# Capacitors: name w net_top net_bottom x level exit (p half; the n half
+# mirrors)
 # ============================================================================
+
+proc cap_part {key} {
+    lassign [part $key] kind w top bottom
+    if {$kind ne "cap"} { error "$key is no capacitor" }
+    lassign [split $key :] cell name
+    part $cell:[regsub {_p(_|$)} $name {_n\1}]
+    return [list $w $top $bottom]
+}
 
 # Hold units of A and B in a common centroid, A B over B A, with the two
 # boost capacitors beside them. Unit pitch leaves room for a Metal5 column.
+lassign [cap_part slave_pair:Chold_a_p_1] hold_unit
 set unit_plate [expr {$hold_unit + 1.2}]
 set unit_pitch [expr {$unit_plate + 1.5}]
 set array_x    $slaves_x
 set boost_x    [expr {($master_start + $master_end) / 2.0}]
 set capacitors [list \
-    [list m_boost 16 m_boost_top_p m_boost_bottom_p $boost_x 0 down] \
-    [list s_boost 24 s_boost_top_p s_boost_bottom_p [expr {$array_x + $unit_pitch + 17.0}] 0 down] \
+    [list m_boost {*}[cap_part master_switch:Cboost_p] $boost_x 0 down] \
+    [list s_boost {*}[cap_part slave_pair:Cboost_p] [expr {$array_x + $unit_pitch + 17.0}] 0 down] \
     [list hold_a_0 $hold_unit hold_a_p vss [expr {$array_x - $unit_pitch / 2.0}] 0 down] \
-    [list hold_b_0 $hold_unit hold_b_p vss [expr {$array_x + $unit_pitch / 2.0}] 0 down] \
-    [list hold_b_1 $hold_unit hold_b_p vss [expr {$array_x - $unit_pitch / 2.0}] 1 left] \
-    [list hold_a_1 $hold_unit hold_a_p vss [expr {$array_x + $unit_pitch / 2.0}] 1 right]]
+    [list hold_b_0 {*}[cap_part slave_pair:Chold_b_p_1] [expr {$array_x + $unit_pitch / 2.0}] 0 down] \
+    [list hold_b_1 {*}[cap_part slave_pair:Chold_b_p_2] [expr {$array_x - $unit_pitch / 2.0}] 1 left] \
+    [list hold_a_1 {*}[cap_part slave_pair:Chold_a_p_2] [expr {$array_x + $unit_pitch / 2.0}] 1 right]]
+
+foreach key [dict keys $parts] {
+    if {$key ni $placed} { error "device $key is not placed" }
+}
 
 # ============================================================================
 # Columns: net x kind row, and which side of the channel each net is used on
