@@ -34,9 +34,11 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	    --rcfile $(XSCHEMRC) -o $(@D) $<
 	@test -s $@
 
-# the drawn sampler is one leaf: its level and both children in one file
+# The drawn sampler is one leaf: its level and its children in one file. The
+# sampler bench must save every terminal of its devices for the stress figure.
 $(BUILD)/netlist/sampler.spice: spice/sampler.spice $(BUILD)/netlist/master_switch.spice $(BUILD)/netlist/slave_pair.spice
 	cat $^ > $@
+	$(PYTHON) scripts/sampler_nodes.py check benches/sampler.sp $@
 
 # ----------------------------------------------------------------------------
 # Layout, drawn by Magic from the kit's device generators

@@ -88,37 +88,34 @@ Xdac_b  top_b_p top_b_n msb_b lsb_b lsb_b lsb_b lsb_b lsb_b lsb_b lsb_b
 set wr_singlescale
 set wr_vecnames
 
-* every node of every device in master_switch and slave_pair
+* every terminal of every device of the sampler
+* stress nodes, written by scripts/sampler_nodes.py from the netlist
 set stress = ( )
-* master switch
-set stress = ( $stress v(xdut.xmaster.enable) v(xdut.xmaster.hold) v(xdut.xmaster.hold_stack) v(xdut.xmaster.track) )
-set stress = ( $stress v(xdut.xmaster.delay_1) v(xdut.xmaster.delay_2) v(xdut.xmaster.delay_3) v(xdut.xmaster.delay_4) )
-set stress = ( $stress v(xdut.xmaster.hold_late) v(xdut.xmaster.late_stack) v(xdut.xmaster.gate_p) v(xdut.xmaster.boost_bottom_p) )
-set stress = ( $stress v(xdut.xmaster.boost_top_p) v(xdut.xmaster.pull_p) v(xdut.xmaster.relief_p) v(xdut.xmaster.gate_n) )
-set stress = ( $stress v(xdut.xmaster.boost_bottom_n) v(xdut.xmaster.boost_top_n) v(xdut.xmaster.pull_n) v(xdut.xmaster.relief_n) )
-
-* sampler ports
-set stress = ( $stress v(pd_ana) v(vdda) v(clks) v(inp) )
-set stress = ( $stress v(xdut.mp) v(inn) v(xdut.mn) v(slave_a) )
-set stress = ( $stress v(share_a) v(slave_b) v(share_b) v(top_a_p) )
-set stress = ( $stress v(top_b_p) v(top_a_n) v(top_b_n) )
-
-* slave pair
-set stress = ( $stress v(xdut.xslaves.enable) v(xdut.xslaves.idle_a) v(xdut.xslaves.idle_a_stack) v(xdut.xslaves.active_a) )
-set stress = ( $stress v(xdut.xslaves.apart_a) v(xdut.xslaves.apart_a_stack) v(xdut.xslaves.joined_a) v(xdut.xslaves.idle_b) )
-set stress = ( $stress v(xdut.xslaves.idle_b_stack) v(xdut.xslaves.active_b) v(xdut.xslaves.apart_b) v(xdut.xslaves.apart_b_stack) )
-set stress = ( $stress v(xdut.xslaves.joined_b) v(xdut.xslaves.boost) v(xdut.xslaves.boost_stack) v(xdut.xslaves.rest) )
-set stress = ( $stress v(xdut.xslaves.delay_1) v(xdut.xslaves.delay_2) v(xdut.xslaves.delay_3) v(xdut.xslaves.delay_4) )
-set stress = ( $stress v(xdut.xslaves.rest_late) v(xdut.xslaves.rest_late_stack) v(xdut.xslaves.boost_bottom_p) v(xdut.xslaves.boost_gate_p) )
-set stress = ( $stress v(xdut.xslaves.boost_top_p) v(xdut.xslaves.pull_p) v(xdut.xslaves.relief_p) v(xdut.xslaves.gate_a_p) )
-set stress = ( $stress v(xdut.xslaves.hold_a_p) v(xdut.xslaves.stack_a_p) v(xdut.xslaves.upper_a_p) v(xdut.xslaves.lower_a_p) )
-set stress = ( $stress v(xdut.xslaves.gap_a_p) v(xdut.xslaves.gate_b_p) v(xdut.xslaves.relief_a_p) v(xdut.xslaves.hold_b_p) )
+set stress = ( $stress v(xdut.xmaster.enable) v(pd_ana) v(vdda) v(xdut.xmaster.hold) )
+set stress = ( $stress v(clks) v(xdut.xmaster.hold_stack) v(xdut.xmaster.track) v(xdut.xmaster.delay_1) )
+set stress = ( $stress v(xdut.xmaster.delay_2) v(xdut.xmaster.delay_3) v(xdut.xmaster.delay_4) v(xdut.xmaster.hold_late) )
+set stress = ( $stress v(xdut.xmaster.late_stack) v(inp) v(xdut.xmaster.gate_p) v(xdut.mp) )
+set stress = ( $stress v(xdut.xmaster.boost_bottom_p) v(xdut.xmaster.boost_top_p) v(xdut.xmaster.pull_p) v(xdut.xmaster.relief_p) )
+set stress = ( $stress v(inn) v(xdut.xmaster.gate_n) v(xdut.mn) v(xdut.xmaster.boost_bottom_n) )
+set stress = ( $stress v(xdut.xmaster.boost_top_n) v(xdut.xmaster.pull_n) v(xdut.xmaster.relief_n) v(xdut.xslaves.enable) )
+set stress = ( $stress v(xdut.xslaves.idle_a) v(slave_a) v(xdut.xslaves.idle_a_stack) v(xdut.xslaves.active_a) )
+set stress = ( $stress v(xdut.xslaves.apart_a) v(share_a) v(xdut.xslaves.apart_a_stack) v(xdut.xslaves.joined_a) )
+set stress = ( $stress v(xdut.xslaves.idle_b) v(slave_b) v(xdut.xslaves.idle_b_stack) v(xdut.xslaves.active_b) )
+set stress = ( $stress v(xdut.xslaves.apart_b) v(share_b) v(xdut.xslaves.apart_b_stack) v(xdut.xslaves.joined_b) )
+set stress = ( $stress v(xdut.xslaves.boost) v(xdut.xslaves.boost_stack) v(xdut.xslaves.rest) v(xdut.xslaves.delay_1) )
+set stress = ( $stress v(xdut.xslaves.delay_2) v(xdut.xslaves.delay_3) v(xdut.xslaves.delay_4) v(xdut.xslaves.rest_late) )
+set stress = ( $stress v(xdut.xslaves.rest_late_stack) v(xdut.xslaves.boost_bottom_p) v(xdut.xslaves.boost_gate_p) v(xdut.xslaves.boost_top_p) )
+set stress = ( $stress v(xdut.xslaves.pull_p) v(xdut.xslaves.relief_p) v(xdut.xslaves.gate_a_p) v(xdut.xslaves.hold_a_p) )
+set stress = ( $stress v(xdut.xslaves.stack_a_p) v(xdut.xslaves.upper_a_p) v(xdut.xslaves.lower_a_p) v(xdut.xslaves.gap_a_p) )
+set stress = ( $stress v(xdut.xslaves.gate_b_p) v(xdut.xslaves.relief_a_p) v(top_a_p) v(xdut.xslaves.hold_b_p) )
 set stress = ( $stress v(xdut.xslaves.stack_b_p) v(xdut.xslaves.upper_b_p) v(xdut.xslaves.lower_b_p) v(xdut.xslaves.gap_b_p) )
-set stress = ( $stress v(xdut.xslaves.relief_b_p) v(xdut.xslaves.boost_bottom_n) v(xdut.xslaves.boost_gate_n) v(xdut.xslaves.boost_top_n) )
-set stress = ( $stress v(xdut.xslaves.pull_n) v(xdut.xslaves.relief_n) v(xdut.xslaves.gate_a_n) v(xdut.xslaves.hold_a_n) )
-set stress = ( $stress v(xdut.xslaves.stack_a_n) v(xdut.xslaves.upper_a_n) v(xdut.xslaves.lower_a_n) v(xdut.xslaves.gap_a_n) )
-set stress = ( $stress v(xdut.xslaves.gate_b_n) v(xdut.xslaves.relief_a_n) v(xdut.xslaves.hold_b_n) v(xdut.xslaves.stack_b_n) )
-set stress = ( $stress v(xdut.xslaves.upper_b_n) v(xdut.xslaves.lower_b_n) v(xdut.xslaves.gap_b_n) v(xdut.xslaves.relief_b_n) )
+set stress = ( $stress v(xdut.xslaves.relief_b_p) v(top_b_p) v(xdut.xslaves.boost_bottom_n) v(xdut.xslaves.boost_gate_n) )
+set stress = ( $stress v(xdut.xslaves.boost_top_n) v(xdut.xslaves.pull_n) v(xdut.xslaves.relief_n) v(xdut.xslaves.gate_a_n) )
+set stress = ( $stress v(xdut.xslaves.hold_a_n) v(xdut.xslaves.stack_a_n) v(xdut.xslaves.upper_a_n) v(xdut.xslaves.lower_a_n) )
+set stress = ( $stress v(xdut.xslaves.gap_a_n) v(xdut.xslaves.gate_b_n) v(xdut.xslaves.relief_a_n) v(top_a_n) )
+set stress = ( $stress v(xdut.xslaves.hold_b_n) v(xdut.xslaves.stack_b_n) v(xdut.xslaves.upper_b_n) v(xdut.xslaves.lower_b_n) )
+set stress = ( $stress v(xdut.xslaves.gap_b_n) v(xdut.xslaves.relief_b_n) v(top_b_n) )
+* end of stress nodes
 save $stress
 
 * 68 sampling instants from 10 ns, the last read 12.5 ns after its instant

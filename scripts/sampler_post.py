@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import sampler_nodes  # noqa: E402
 import spectrum  # noqa: E402
 import stress  # noqa: E402
 import waves  # noqa: E402
@@ -40,63 +41,15 @@ MIN_HELD  = 8
 # Device terminals, named as the deck writes them
 # ============================================================================
 
-NETLISTS = {
-    "master_switch": ("build/netlist/master_switch.spice", "xdut.xmaster"),
-    "slave_pair":    ("build/netlist/slave_pair.spice",    "xdut.xslaves"),
-}
-
-# ports of each cell as nets of the bench; vss is ground
-PORTS = {
-    "master_switch": {
-        "inp": "inp", "inn": "inn", "clks": "clks", "pd_ana": "pd_ana",
-        "mp": "xdut.mp", "mn": "xdut.mn", "vdda": "vdda", "vss": 0.0,
-    },
-    "slave_pair": {
-        "mp": "xdut.mp", "mn": "xdut.mn", "slave_a": "slave_a",
-        "slave_b": "slave_b", "share_a": "share_a", "share_b": "share_b",
-        "pd_ana": "pd_ana", "top_a_p": "top_a_p", "top_a_n": "top_a_n",
-        "top_b_p": "top_b_p", "top_b_n": "top_b_n", "vdda": "vdda", "vss": 0.0,
-    },
-}
-
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+NETLIST = "build/netlist/sampler.spice"
 
 
 def devices(root):
-    """(name, drain, gate, source) of every MOS device of both cells."""
-    found = []
-    for cell, (netlist, prefix) in NETLISTS.items():
-        path = root / netlist
-        if not path.is_file():
-            raise ValueError(f"{path}: no such netlist")
-        ports = PORTS[cell]
-        in_cell = False
-        count = 0
-        for line in path.read_text().splitlines():
-            fields = line.split()
-            if not fields:
-                continue
-            if fields[0].lower() == ".subckt":
-                if fields[1] != cell:
-                    raise ValueError(f"{path}: subcircuit {fields[1]}, not {cell}")
-                missing = set(fields[2:]) ^ set(ports)
-                if missing:
-                    raise ValueError(f"{path}: ports differ from the bench map: "
-                                     f"{sorted(missing)}")
-                in_cell = True
-                continue
-            if not in_cell or not fields[0].upper().startswith("X"):
-                continue
-            if len(fields) > 5 and fields[5] in MOS_MODELS:
-                nodes = []
-                for node in fields[1:4]:
-                    net = ports.get(node, f"{prefix}.{node}")
-                    nodes.append(net if isinstance(net, float) else f"v({net})")
-                found.append((f"{prefix}.{fields[0].lower()}", *nodes))
-                count += 1
-        if not in_cell or count == 0:
-            raise ValueError(f"{path}: no devices of {cell}")
-    return found
+    """(name, drain, gate, source) of every MOS device of the sampler."""
+    path = root / NETLIST
+    if not path.is_file():
+        raise ValueError(f"{path}: no such netlist")
+    return sampler_nodes.devices(path.read_text())
 
 
 def flat_name(name):
