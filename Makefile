@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 SHELL      := /bin/bash
+.DELETE_ON_ERROR:
 PYTHON     ?= python3
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
