@@ -18,7 +18,7 @@ MODEL_SRC  := rtl/athwart_seq.sv rtl/athwart_sar.sv model/athwart_analog.sv \
               model/athwart_model.sv model/athwart_model_tb.sv
 MODEL      := $(BUILD)/model/athwart_model_tb
 
-.PHONY: all netlists layouts cosim model seq flow test check demo crossed wake-sweep loaded clean
+.PHONY: stress-nodes all netlists layouts cosim model seq flow test check demo crossed wake-sweep loaded clean
 
 all: netlists layouts cosim model
 
@@ -37,9 +37,16 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 
 # The drawn sampler is one leaf: its level and its children in one file. The
 # sampler bench must save every terminal of its devices for the stress figure.
-$(BUILD)/netlist/sampler.spice: spice/sampler.spice $(BUILD)/netlist/master_switch.spice $(BUILD)/netlist/slave_pair.spice
+SAMPLER_PARTS := spice/sampler.spice $(BUILD)/netlist/master_switch.spice \
+                 $(BUILD)/netlist/slave_pair.spice
+
+$(BUILD)/netlist/sampler.spice: $(SAMPLER_PARTS)
 	cat $^ > $@
 	$(PYTHON) scripts/sampler_nodes.py check benches/sampler.sp $@
+
+# after a change of the cells' inner nets
+stress-nodes: $(SAMPLER_PARTS)
+	cat $^ | $(PYTHON) scripts/sampler_nodes.py write benches/sampler.sp /dev/stdin
 
 # ----------------------------------------------------------------------------
 # Layout, drawn by Magic from the kit's device generators

@@ -226,10 +226,52 @@ proc place_pair {key} {
 
 proc place_logic {key} {
     lassign [part $key] kind type w d g s b
-    if {[twin $d] ne $d || [twin $g] ne $g || [twin $s] ne $s} {
-        error "$key is on one half, place it as a pair"
-    }
     logic $key $type {*}[plain $w [fingers $w] $d $g $s $b]
+}
+
+# p or n for a device of one half, "" for one that serves both
+proc half_of {key} {
+    lassign [dict get $::parts $key] kind type w d g s b
+    set halves {}
+    foreach net [list $d $g $s $b] {
+        if {[twin $net] ne $net} {
+            lappend halves p
+        } elseif {[string match *_n $net] || $net in {inn mn}} {
+            lappend halves n
+        }
+    }
+    set halves [lsort -unique $halves]
+    return [expr {[llength $halves] == 1 ? $halves : ""}]
+}
+
+# Every device of a cell matching a pattern and not yet placed, in netlist
+# order: mirrored pairs by their p-half device, the rest as logic.
+set reserved {}
+proc place_rest {cell pattern {reverse 0}} {
+    global parts placed reserved
+    set keys [dict keys $parts $cell:$pattern]
+    if {$reverse} { set keys [lreverse $keys] }
+    foreach key $keys {
+        if {$key in $placed || $key in $reserved || [lindex [dict get $parts $key] 0] ne "mos"} {
+            continue
+        }
+        switch -- [half_of $key] {
+            p {
+                if {[catch {mirror_of $key}]} { place_logic $key } else { place_pair $key }
+            }
+            n {
+                set twin_found 0
+                foreach {other value} $parts {
+                    if {[lindex $value 0] eq "mos" && [half_of $other] eq "p" &&
+                        ![catch {mirror_of $other} mirror] && $mirror eq $key} {
+                        set twin_found 1
+                    }
+                }
+                if {!$twin_found} { place_logic $key }
+            }
+            default { place_logic $key }
+        }
+    }
 }
 
 proc place {cell kind names} {
@@ -375,12 +417,12 @@ foreach col $columns {
     if {[lindex $col 2] eq "sd"} { lappend sd_x [lindex $col 1] }
 }
 set taken {}
-proc free_x {want {signs {1 -1}}} {
+proc free_x {want {signs {1 -1}} {lo -1e9} {hi 1e9}} {
     global sd_x taken
     for {set i 0} {$i < 400} {incr i} {
         foreach sign $signs {
             set x [expr {$want + $sign * $i * 0.05}]
-            set ok 1
+            set ok [expr {$x >= $lo && $x <= $hi}]
             foreach s $sd_x { if {abs($s - $x) < 0.6} { set ok 0; break } }
             foreach s $taken { if {abs($s - $x) < 2.0} { set ok 0; break } }
             if {$ok} { lappend taken $x; return $x }
@@ -395,7 +437,10 @@ foreach cap $capacitors {
     set half [expr {$w / 2.0 + 0.6}]
     switch -- $exit {
         down  {
-            lappend cap_columns [list $name top $top [free_x [expr {$cx - 2.0}]]]
+            # the top plate's tab stays wholly on its TopMetal1
+            set reach [expr {$w / 2.0 - 1.05}]
+            lappend cap_columns [list $name top $top \
+                [free_x [expr {$cx - min(2.0, $reach)}] {1 -1} [expr {$cx - $reach}] [expr {$cx + $reach}]]]
             if {$bottom ne "vss" || $name eq "hold_a_0"} {
                 lappend cap_columns [list $name bottom $bottom [free_x [expr {$cx + ($bottom eq "vss" ? $unit_pitch / 2.0 : 2.5)}]]]
             }
@@ -432,7 +477,10 @@ proc span {net} {
     set v {}
     set group [expr {[dict exists $::matched $net] ? [dict get $::matched $net] : [list $net]}]
     foreach member $group { lappend v {*}[dict get $::xs $member] }
-    return [list [expr {[tcl::mathfunc::min {*}$v] - 0.25}] [expr {[tcl::mathfunc::max {*}$v] + 0.25}]]
+    # a track of one column still needs Metal3's minimum area
+    set lo [expr {[tcl::mathfunc::min {*}$v] - 0.25}]
+    set hi [expr {max([tcl::mathfunc::max {*}$v] + 0.25, $lo + 0.6)}]
+    return [list $lo $hi]
 }
 
 proc pack {nets} {

@@ -128,8 +128,7 @@ def main(argv):
         return 0
     if updated != deck:
         print(f"sampler_nodes: {deck_path} does not save every node of {netlist_path}; "
-              f"run python3 scripts/sampler_nodes.py write {deck_path} {netlist_path}",
-              file=sys.stderr)
+              f"make stress-nodes writes them", file=sys.stderr)
         return 1
     return 0
 
