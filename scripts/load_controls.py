@@ -30,28 +30,33 @@ def subcircuits(lines):
 
 
 def control_nets(ports, devices):
-    """Outputs of static CMOS gates: drain of a PMOS from vdda and of an
-    NMOS to vss, directly or through a stack node, and gate of a device."""
-    pulled_up = set()
-    pulled_down = set()
-    stack_to_vss = set()
+    """Outputs of static CMOS gates: nets with a PMOS path to vdda and an
+    NMOS path to vss, each direct or through series stack nodes, that
+    drive a gate."""
     gates = set()
     terminals = {}
     for kind, drain, gate, source in devices:
         gates.add(gate)
         for net in (drain, source):
             terminals[net] = terminals.get(net, 0) + 1
-    # a stack node joins exactly two channels, the lower one to vss
-    for kind, drain, gate, source in devices:
-        if kind == "n" and source == "vss" and terminals[drain] == 2:
-            stack_to_vss.add(drain)
-    for kind, drain, gate, source in devices:
-        if kind == "p" and source == "vdda":
-            pulled_up.add(drain)
-        if kind == "n" and (source == "vss" or
-                            (source in stack_to_vss and source not in ports)):
-            pulled_down.add(drain)
-    nets = (pulled_up & pulled_down & gates) - set(ports)
+
+    # a stack node joins exactly two channels of one kind and nothing else
+    def pulled(kind, rail):
+        reached = {rail}
+        for _ in range(len(devices)):
+            grown = set(reached)
+            for other, drain, gate, source in devices:
+                if other != kind:
+                    continue
+                for near, far in ((source, drain), (drain, source)):
+                    if near in reached and (near == rail or terminals.get(near) == 2):
+                        grown.add(far)
+            if grown == reached:
+                break
+            reached = grown
+        return reached - {rail}
+
+    nets = (pulled("p", "vdda") & pulled("n", "vss") & gates) - set(ports)
     return sorted(nets)
 
 
