@@ -4,7 +4,8 @@ athwart: runs outside the CI run
 
 The block benches were run at the crossings of process, supply and
 temperature that the specified ranges allow, and adc_wake at every release
-phase of the frame. Neither set runs in CI. Each section names the make
+phase of the frame, and the sampler with a load on every control net. None
+of these runs in CI. Each section names the make
 target that repeats it and the design that it ran on.
 
 1. Crossed corners
@@ -203,3 +204,37 @@ Before the wake count was mended (doc/failures.rst, note 10), an Icarus
 run of the sequencer alone put the first valid word at the fifth instant
 for every release in the 2.5 ns before an instant, which is the case of the
 last row.
+
+3. Control nets loaded with 100 fF
+==================================
+
+``make loaded`` writes a copy of the sampler's netlist with 100 fF to vss
+on every output of a static CMOS gate inside master_switch and slave_pair
+(scripts/load_controls.py, 24 nets) and runs the sampler bench at cold on
+it (corners/loaded.toml). The cells themselves carry no such load, because
+LVS refuses ideal elements. The drawn layout puts 19 to 79 fF of wiring on
+the same nets.
+
+The landed cells fail it, as the table below shows for the run of
+2026-12-20 against the clean schematic of the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - THD
+     - image
+     - stress
+   * - schematic (build/base_cold)
+     - -69.09 dBc
+     - -81.39 dBc
+     - 1.423 V
+   * - 100 fF on every control net (build/loaded)
+     - -37.95 dBc
+     - -51.03 dBc
+     - 1.430 V
+
+The requirement is THD within 1 dB of the clean schematic. The three
+redesigns that were tried against it, and why none was kept, are notes 27
+to 30 of doc/failures.rst. ``make crossed`` was not rerun, because the
+converter's benches still simulate the sampler's schematic.

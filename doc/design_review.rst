@@ -360,3 +360,83 @@ on the commit that carries them, unless the table names another run.
        slave are already low and the top plates only float for that
        half tick.
      - seq_bench enters power-down at every tick of the frame.
+
+7. Cases of the review of the drawn sampling network
+====================================================
+
+A review run of the landed network, schematic against extraction at
+cold, and a whole-converter run on the extraction at typ found the cases
+below. The table also carries the findings of the plan's third review
+that concern the sampler, numbered as the plan numbers them. Figures come
+from ``signoff sim`` runs of 2026-12-20 named in each row, and the rows
+that CI holds are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 24 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, figure
+   * - 1
+     - The shared slave boost starts each phase at 0.89 V on the
+       extraction (0.83 to 0.93 V, following the signal) against 1.06 V
+       on the schematic. It recharges with a 1.7 ns time constant, and
+       the precharge of the selector nodes drains it.
+     - major
+     - None landed. A slave pair with sensed steps held 1.0800 V at
+       every phase start and recharged in 0.25 ns, but slowed under load
+       and lost THD (failure note 29).
+     - sampler bench on the extraction at cold (outside CI): THD -39.03
+       dBc; sampler_extracted on the pending list.
+   * - 2
+     - With 128 fF of wiring on each hold node the shared level reaches
+       0.51 V a side, inside the share gate's dead band at 1.08 V and
+       cold, so the share stops 24 mV short at the top of the range.
+     - major
+     - None landed. A bootstrapped T-switch share had no dead band but
+       leaked at fast (failure note 30).
+     - as case 1.
+   * - 3
+     - The order of every bootstrap step is set by inverter chains, and
+       wiring reorders it: the slave's bottom-plate release came 0.76 ns
+       after its boost when drawn, 46 ps before it on the schematic.
+     - major
+     - None landed. With 100 fF on every control net the schematic reads
+       -37.95 dBc against -69.09 at cold, the robustness record that a
+       redesign must pass. Two redesigns ordered by interlock were tried
+       (failure notes 28 and 29).
+     - ``make loaded`` (doc/corner_runs.rst, section 3), outside CI.
+   * - 4
+     - The master's hold_late trails its gate by 1.5 ns when drawn, and
+       mp reads -51.7 dBc at the instant against -69.5 on the schematic.
+     - major
+     - None landed. A master that grounds its bottom plate only once the
+       gate is sensed low lost 6 to 16 dB on the schematic (failure note
+       28).
+     - as case 3.
+   * - 15
+     - The extraction costs about 1.26 times the schematic's time in the
+       sampler bench, so the converter on the extraction would take the
+       CPU sum to 220 to 240 CPU-minutes.
+     - major
+     - The converter stays on the schematic while the extraction misses
+       THD, so the sum is unchanged. The layout fix must come with
+       shorter nets, which also cut the coupling capacitors.
+     - README's run table in each CI run.
+   * - 24
+     - Each hold node couples to its own top plate through about 27.5 fF
+       of drawn wiring, and the next acquisition moves the floating top
+       plates by up to 8.8 LSB before bit 0. The sampler bench held its
+       codes and read once after the share, so it could not see this.
+     - blocking
+     - The sampler bench prints the top plates' differential move from
+       t2.0 to t9.5 of each frame, codes static, while the hold
+       re-tracks, and an own row holds it to 0.25 LSB. The schematic
+       meets it, and the landed extraction reads 5.96 LSB at cold, so
+       the converter stays on the schematic.
+     - top_disturbance (own row, every corner, in CI): 0.037 to 0.189
+       LSB on the schematic; 5.96 LSB on the extraction at cold
+       (outside CI).

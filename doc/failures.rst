@@ -985,3 +985,164 @@ Fix
 Run
    ``bash flow/seq_flow.sh`` in build/flow, six recorded attempts on
    2026-12-20, and the CI run of that day (setup_slack_ns -0.0831).
+
+27. Bootstraps lost with 100 fF on every control net
+====================================================
+
+Symptom
+   With 100 fF to vss on each of the 24 control nets of master_switch and
+   slave_pair, the sampler bench read THD -37.95 dBc and image -51.03 dBc
+   at cold, against -69.09 and -81.39 dBc on the clean schematic.
+
+Cause
+   The order of every bootstrap step is set by counts of inverter delays.
+   With the loads, the master's hold_late did not fall during tracking, so
+   its switch gate rose only to 1.19 V and mp crept towards the input. The
+   drawn layout puts 31 to 79 fF on the same nets, which is why its
+   extraction misses THD (note 23).
+
+Fix
+   None landed. The three redesigns of notes 28 to 30 were each worse on
+   the schematic than the landed cells, so the landed cells stay and
+   sampler_extracted stays on the pending list.
+
+Run
+   ``make loaded`` (build/loaded) and ``signoff sim signoff/athwart.toml
+   sampler --corner cold --samples 0`` (build/base_cold) on 2026-12-20.
+
+28. Master switch ordered by interlock lost 6 to 16 dB of THD
+=============================================================
+
+Symptom
+   A master switch whose steps wait for sensed nodes read THD -62.95 dBc
+   (cold), -58.86 (fast), -53.68 (typ) and -58.49 (slow) at the top plates
+   with the landed slave pair, against -69.09, -67.40, -70.05 and -69.75
+   dBc for the landed master.
+
+Cause
+   Not found. The design grounds the bottom plate only once the switch
+   gate is sensed low, through an NMOS whose gate is at vdda, and starts
+   the boost only after the bottom plate is released and the relief
+   midpoint is back at vdda. bottom_gnd and bottom_in never conducted
+   together (the landed master overlaps them by about 70 ps at each
+   edge), the gate-to-input voltage at the instant rose from 0.84-0.91 to
+   0.92-0.98 V at cold, and with only its own control nets at 100 fF THD
+   moved by 1.1 dB. The master's own sample read better at cold (-67.1
+   against -63.6 dBc at mp) and worse at fast (-59.3 against -68.2). The
+   boost completes about 0.5 ns later, and the clks pin load grew from
+   about 9 to 44 fF, both untested. The drivers sized for 80 fF of wire
+   (a 14.5 um hold NAND) added about 0.1 mW.
+
+Fix
+   Not kept.
+
+Run
+   ``signoff sim signoff/athwart.toml sampler --corner cold,fast`` and
+   ``--corner typ,slow`` with ``--samples 0`` on the redesigned cell,
+   2026-12-20.
+
+29. Slave pair ordered by interlock slowed under load
+=====================================================
+
+Symptom
+   A slave pair with sensed steps kept its shared boost at 1.0800 V at
+   every phase start at cold (1.0606 to 1.0658 V landed) and recharged it
+   with a time constant of 0.25 ns (0.96 ns landed). It read THD -67.06 dBc
+   at cold, -71.95 at typ and -71.39 at fast, against -69.09, -70.05 and
+   -67.40 dBc, and -63.38 dBc at cold with its own control nets at 100 fF,
+   3.7 dB down. With 60 fF on its control nets, 20% of the boost on its
+   top plates and 126 fF on each hold node it read -55.62 dBc.
+
+Cause
+   The selector's latch is sensed on each slave's relief node, which rises
+   only to vdda less a threshold (0.58 V at cold). With 60 to 100 fF there
+   the latch took 2.0 to 2.5 ns, and the bottom plate rose 3.0 to 3.8 ns
+   after the phase edge, so the slave was not yet boosted when the master
+   started to track. The cell grew from 130 to 184 MOS.
+
+Fix
+   Not kept. A sense of the slave gate through a limiter into a local node
+   would take the relief node's load off the latch.
+
+Run
+   ``signoff sim signoff/athwart.toml sampler --corner cold|typ|fast
+   --samples 0`` on the redesigned cell, and copies with the loads above,
+   2026-12-20.
+
+30. Bootstrapped T-switch share leaked at the fast corner
+=========================================================
+
+Symptom
+   A share of two NMOS in series per side, with a bootstrapped gate
+   referred to the grounded midpoint, had no dead band and kept the top
+   plates within 0.19 mV a side while the hold re-tracked at cold. It read
+   THD -65.19 dBc at cold and -57.21 at fast, against -69.09 and -67.40 dBc
+   with the landed transmission gate. With the landed master and the
+   redesigned slave pair of note 29 the sampler read -67.70 dBc at typ and
+   -64.52 at cold, and the top plates moved by 0.33 LSB at cold; with all
+   three redesigned cells, -56.59 and -61.92 dBc.
+
+Cause
+   At turn-off the channel charge lowered the top plates' common mode by
+   37 mV and pulled the floating midpoint below the lower plate, so the
+   top switch conducted again. At 105 C the off switch leaks from the top
+   plate into the grounded midpoint (61 nA for 14 um at 0.5 V), 2.5 mV by
+   t9.5. The cell has 114 MOS and eight MIM capacitors.
+
+Fix
+   Not kept. A midpoint held near the top plates' common mode would cut
+   the leakage.
+
+Run
+   ``signoff sim signoff/athwart.toml sampler`` at cold and fast with
+   ``--samples 0`` on the new cell, and at typ and cold with the landed
+   master, 2026-12-20.
+
+31. The redesigned cells drawn 786 to 837 um long
+=================================================
+
+Symptom
+   The layout script, reading the redesigned cells of notes 28 to 30,
+   drew 344 devices DRC and LVS clean in one row 786 to 837 um long,
+   against 378 um for the landed 172. The extraction put up to 224 fF on
+   a control net (the slave's ground), 213 fF (25%) on a boost top plate,
+   and 61 to 236 fF on each hold node depending on the order of the
+   groups.
+
+Cause
+   One row of devices facing one channel grows with the device count, and
+   the redesigns doubled it. Nets shared by both channels of the slave
+   pair then run the row's length.
+
+Fix
+   None. The redesigned cells were not kept, and a compact floorplan in
+   two dimensions, each bootstrap around its own boost capacitor, stays
+   on the pending list.
+
+Run
+   ``make layouts`` and ``signoff run signoff/sampler.toml --only drawn``
+   on the merged cells, and ``signoff extract`` for the wiring, 2026-12-20.
+
+32. Top-plate move read as 6.4 LSB on the schematic
+===================================================
+
+Symptom
+   The first form of the sampler's top-plate figure, each side alone,
+   read 6.39 LSB at cold on the schematic.
+
+Cause
+   The other channel's reset and share kick both sides of a channel's top
+   plates alike, by up to 12 mV for about 0.1 ns, through the shared 10
+   ohm references. The comparator rejects that common mode. The coupling
+   that matters, from the hold node re-tracking through the drawn wiring,
+   is differential.
+
+Fix
+   The figure is taken on the difference of the two sides: 0.039 LSB on
+   the schematic and 5.96 LSB on the landed extraction at cold. The
+   largest move of one side is still printed beside it.
+
+Run
+   ``signoff sim signoff/athwart.toml sampler --corner cold --samples 0``
+   on the schematic (build/base_cold) and with the layout key set
+   (build/old_ext_cold), 2026-12-20.
