@@ -294,17 +294,23 @@ schematic unless the source says otherwise.
      - dBc
      - slow, 8 seeds; at most -50 dBc, stretch -58 dBc
    * - channel gain mismatch, drawn network, equal ideal loads
-     - 0.004
-     - 0.004
-     - 0.085
+     - 0.024
+     - 0.038
+     - 0.054
      - %
-     - extracted, every corner, max at slow; own row, at most 0.2%
+     - extracted, every corner, max at cold; own row, at most 0.2% (signoff/sampler.toml, run of 2026-12-20 on the redrawn tracks)
+   * - top plates' differential move from t2.0 to t9.5, codes static, hold re-tracking
+     - 0.037
+     - 0.053
+     - 0.189
+     - LSB
+     - every corner, max at fast; own row, at most 0.25 LSB (signoff sim of the sampler bench, 2026-12-20)
    * - largest gate, drain or source difference in a bootstrap
      - 1.351
      - 1.373
      - 1.436
      - V
-     - every corner, max at fast; own row, at most 1.32 V, not met
+     - every corner, max at fast; own rows, at most 1.65 V (the kit's gate rating) met, at most 1.32 V not met
    * - comparator decision at 2 mV, rising clk edge to latched output
      - 0.358
      - 0.511
@@ -629,5 +635,8 @@ the pending list (``signoff/pending``) with its best figure.
      - -0.083 ns at slow
      - out of reach after six recorded attempts: the comparator decides 0.88 ns after the rising edge at cold, which leaves too little of the half tick for the capture, while the 0.63 ns DAC bound caps the DAC registers' clock latency; the fallback that removes the path is not built
    * - sampling network, extracted
-     - -39.1 dBc THD (cold)
-     - the drawn network meets DRC, LVS and its gain row, but its wiring slows the bootstrap logic, so sampling_thd and image_spur stand on the schematic
+     - -38.99 dBc THD and 5.98 LSB top-plate move (cold)
+     - the drawn network meets DRC, LVS and its gain row, but its wiring reorders the bootstrap steps that delay chains set, and the hold wiring couples to the floating top plates; the schematic fails with 100 fF on every control net (-37.95 against -69.09 dBc at cold), and three redesigns ordered by interlock lost THD on the schematic, so sampling_thd and image_spur stand on the schematic
+   * - compact floorplan
+     - one row, 377.8 um
+     - not drawn; the redesigned cells drawn in one row ran 786 to 837 um

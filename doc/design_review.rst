@@ -438,5 +438,5 @@ that CI holds are named.
        meets it, and the landed extraction reads 5.96 LSB at cold, so
        the converter stays on the schematic.
      - top_disturbance (own row, every corner, in CI): 0.037 to 0.189
-       LSB on the schematic; 5.96 LSB on the extraction at cold
-       (outside CI).
+       LSB on the schematic; 5.96 LSB on the extraction at cold, 5.98
+       with the redrawn tracks (outside CI).

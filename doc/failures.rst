@@ -1139,8 +1139,9 @@ Cause
 
 Fix
    The figure is taken on the difference of the two sides: 0.039 LSB on
-   the schematic and 5.96 LSB on the landed extraction at cold. The
-   largest move of one side is still printed beside it.
+   the schematic and 5.96 LSB on the landed extraction at cold (5.98 LSB
+   with the redrawn tracks). The largest move of one side is still
+   printed beside it.
 
 Run
    ``signoff sim signoff/athwart.toml sampler --corner cold --samples 0``

@@ -31,7 +31,10 @@ Sections II and III).
 ## 1. Results
 
 The figures below come from the CI run of `signoff run signoff/athwart.toml`
-and `signoff run signoff/sampler.toml` on 2026-12-20 (section 4). The
+and `signoff run signoff/sampler.toml` on 2026-12-20 (section 4), except
+the sampler's rows from gain mismatch down, which come from `signoff sim`
+of the sampler bench at every corner and `signoff run
+signoff/sampler.toml` on the redrawn tracks, later the same day. The
 last column says whether a figure comes from transistors on the schematic,
 from the extracted layout, from the real-number model or from the routed
 sequencer. Only the sampling network is drawn, and the converter's benches
@@ -63,9 +66,12 @@ with its conditions.
 | decisions lost in reset or of wrong sign (own rows) | 0 | 0 and 0 | all four | schematic |
 | comparator offset, 8 seeds (comparator_offset, own row) | at most 3 LSB | 1.46 LSB worst | typ | schematic |
 | CDAC settling to 0.25 LSB (cdac_settling, own row) | at most 0.46 ns | 0.23 (fast) to 0.44 ns (cold) | all four | schematic |
-| channel gain mismatch of the drawn sampling network, ideal equal loads (gain_mismatch, own row) | at most 0.2% | 0.085% worst (slow), 0.004% at typ | all four | extracted |
+| channel gain mismatch of the drawn sampling network, ideal equal loads (gain_mismatch, own row) | at most 0.2% | 0.054% worst (cold), 0.024 to 0.038% elsewhere | all four | extracted |
+| top plates' differential move from t2.0 to t9.5, codes static, hold re-tracking (top_disturbance, own row) | at most 0.25 LSB | 0.189 LSB worst (fast), 0.037 to 0.053 elsewhere | all four | schematic |
+| bootstrap device stress against the kit's gate rating (sampler_stress_rating, own row) | at most 1.65 V | 1.436 V (fast) | all four | schematic |
 | DRC (kit's KLayout deck) and LVS of the drawn sampling network | clean, match | clean, match | | drawn layout |
-| sampling THD on the extracted network (outside CI) | at most -52 dBc | -39.1 dBc (cold), -42.7 (fast), -50.8 (slow), not met | slow, cold, fast | extracted |
+| sampling THD and top-plate move on the extracted network (outside CI) | at most -52 dBc, 0.25 LSB | -38.99 dBc and 5.98 LSB, not met (image -61.79 dBc) | cold | extracted |
+| sampling THD with 100 fF on every control net (outside CI) | within 1 dB of the schematic | -37.95 against -69.09 dBc, not met | cold | schematic, loaded |
 
 The sampling THD and image rows are specified on the extracted sampling
 network. The network is drawn and its own configuration passes, but on its
@@ -89,8 +95,10 @@ built yet, is listed in `signoff/pending`, which `make check` prints last.
 
 The sampling network (master switch, slave pair, boost and hold
 capacitors) is drawn by one Magic script, `layout/sampler.tcl`, from the
-kit's device generators. The p half sits in the top row and the n half is
-its mirror image in the bottom row, with one routing channel between them.
+kit's device generators. The script reads every device and capacitor,
+with its size and nets, from the cells' netlists, and its placement
+section orders them. The p half sits in the top row and the n half is its
+mirror image in the bottom row, with one routing channel between them.
 Every drain, source, gate and body rises straight into the channel and
 lands on its net's Metal3 track, and multi-finger devices strap their
 strips first. Both slave switches of a polarity are one device with
@@ -103,24 +111,63 @@ between vss shields. `make layouts` writes `build/gds/sampler.gds`, and
 ![drawn sampling network](doc/sampler_layout.png)
 
 The table below gives the drawn cell's figures from `signoff run
-signoff/sampler.toml` in the CI run of 2026-12-20.
+signoff/sampler.toml` and `signoff extract` of 2026-12-20.
 
 | figure | value |
 |---|---|
 | area (bounding box) | 45,420 um2 (377.8 x 120.2 um) |
-| wiring capacitance, all nets (Magic, capacitance only) | 2,761 fF |
-| hold node wiring, A and B | 128 and 126 fF, 86 fF of it to the vss shields |
+| wiring capacitance, all nets (Magic, capacitance only) | 2,764 fF |
+| hold node wiring, A and B (p, n) | 127.9, 131.3 and 125.5, 129.0 fF |
+| boost top-plate wiring, master (387 fF) and shared slave boost (868 fF) | 34.1 to 36.6 fF (9%) and 79.4 to 85.4 fF (9 to 10%) |
 | devices | 172 MOS, 12 MIM capacitors |
+
+Every control net of the bootstraps is listed in the table below with its
+extracted wiring, its driver and its slowest edge at cold.
+`scripts/wiring_table.py` wrote it from the extracted netlist and the
+sampler bench's waveforms of the extracted network at cold
+(build/new_ext_cold, `signoff sim` with the layout key set, 2026-12-20).
+
+| net | driver W, PMOS / NMOS (um) | gate W driven (um) | wiring (fF) | slowest rise / fall at cold, 10 to 90% (ps) |
+|---|---|---|---|---|
+| master_switch.delay_1 | 0.5 / 0.3 | 0.8 | 19.1 | 438 / 411 |
+| master_switch.delay_2 | 0.5 / 0.3 | 3.5 | 32.1 | 806 / 701 |
+| master_switch.delay_3 | 0.5 / 1 | 2.5 | 20.2 | 595 / 316 |
+| master_switch.delay_4 | 2 / 0.5 | 2 | 19.9 | 172 / 336 |
+| master_switch.enable | 2 / 0.3 | 6 | 20.6 | static / static |
+| master_switch.hold | 6 / 3 | 17 | 69.4 | 377 / 296 |
+| master_switch.hold_late | 2 / 1 | 6 | 30.7 | 541 / 360 |
+| master_switch.track | 2 / 1 | 3.8 | 54.1 | 355 / 344 |
+| slave_pair.active_a | 1 / 0.5 | 5 | 60.2 | 742 / 764 |
+| slave_pair.active_b | 1 / 0.5 | 5 | 60.2 | 734 / 761 |
+| slave_pair.apart_a | 8 / 4 | 76 | 44.6 | 308 / 219 |
+| slave_pair.apart_b | 8 / 4 | 76 | 44.7 | 307 / 218 |
+| slave_pair.boost | 2 / 1 | 5.3 | 72.8 | 1032 / 796 |
+| slave_pair.delay_1 | 0.5 / 0.3 | 0.8 | 21.1 | 593 / 604 |
+| slave_pair.delay_2 | 0.5 / 0.3 | 3.5 | 41.8 | 957 / 893 |
+| slave_pair.delay_3 | 0.5 / 1 | 2.5 | 20.3 | 639 / 315 |
+| slave_pair.delay_4 | 2 / 0.5 | 2 | 20.5 | 171 / 359 |
+| slave_pair.enable | 2 / 0.3 | 24 | 81.5 | static / static |
+| slave_pair.idle_a | 4 / 2 | 12.5 | 76.6 | 522 / 372 |
+| slave_pair.idle_b | 4 / 2 | 12.5 | 79.2 | 529 / 380 |
+| slave_pair.joined_a | 8 / 4 | 64 | 31.7 | 184 / 176 |
+| slave_pair.joined_b | 8 / 4 | 64 | 30.2 | 181 / 176 |
+| slave_pair.rest | 1 / 0.5 | 9 | 45.8 | 808 / 803 |
+| slave_pair.rest_late | 2 / 1 | 4 | 35.0 | 571 / 375 |
 
 The drawn network needs more margin than the schematic gave it. Its
 first extraction lost channel A's sample at cold, and the fix is in the
 circuit as well as the drawing: the shared slave boost capacitor is now
 24 um square (870 fF) against the 16 um of the schematic-only design
-(`doc/failures.rst`, notes 19 to 22). Its sampling THD on the extraction
-is still short of the row at slow, cold and fast, because 30 to 80 fF of
-wiring on the control nets slow the small gates of the bootstrap logic
-(note 23). The converter's benches therefore simulate the schematic until
-the extracted network meets sampling_thd.
+(`doc/failures.rst`, notes 19 to 22). The extraction still misses
+sampling THD, because the 19 to 79 fF on the control nets reorder the
+bootstrap steps, which delay chains set (note 23). The schematic with
+100 fF on every control net reads -37.95 dBc at cold against -69.09, and
+the extraction moves the floating top plates by 5.98 LSB while the
+hold re-tracks, against 0.039 LSB on the schematic. Three redesigns
+ordered by interlock each lost THD on the schematic (notes 27 to 30), and
+drawn in one row they ran 786 to 837 um long (note 31). The converter's
+benches therefore simulate the schematic, and the compact floorplan and
+the converter on the extraction stay on the pending list.
 
 ## 3. Model and sequencer
 
@@ -204,9 +251,10 @@ the path).
 | `make check` | builds everything from source, runs the project's own tests (`pytest`), runs `signoff run` whole on each configuration in `signoff/`, then prints the pending list |
 
 `.ci/run` installs the packages it uses and calls `make check`. The commands
-below run parts by hand. The first two stay outside CI, and their results
-are recorded in `doc/corner_runs.rst`. The last two run the logic's
-benches and flow, which CI runs through signoff.
+below run parts by hand. `make crossed`, `make wake-sweep` and `make
+loaded` stay outside CI, and their results are recorded in
+`doc/corner_runs.rst`. `make seq` and `make flow` run the logic's benches
+and flow, which CI runs through signoff.
 
 | command | what it does |
 |---|---|
@@ -214,6 +262,8 @@ benches and flow, which CI runs through signoff.
 | `make wake-sweep` | adc_wake at typ with the power-down release at each of the five clk edges of a sampling period |
 | `make seq` | the sequencer's bench around the model and its reset test, into `build/seq` |
 | `make flow` | the sequencer through the OpenROAD flow and its timing, into `build/flow` |
+| `make loaded` | the sampler bench at cold with 100 fF on every control net of the bootstraps (`doc/corner_runs.rst`, section 3) |
+| `make stress-nodes` | rewrites the sampler bench's save list from the cells' netlists after their inner nets change; every netlist build checks it |
 
 ## 6. Pins
 
@@ -269,10 +319,10 @@ The source tree is laid out as follows.
 | `tb/` | the sequencer's self-checking bench around the model and its Icarus reset test |
 | `flow/` | the sequencer's OpenROAD flow, constraints and timing script (`flow/README.md`) |
 | `benches/` | ngspice testbenches, the shared harness of the whole converter, and the model's block runs (`benches/model/`) |
-| `scripts/` | measurement code (capture, spectrum, stress, linearity, sampler tracking), the block runs and model bench, the flow's report parser, and plot generators |
+| `scripts/` | measurement code (capture, spectrum, stress, linearity, sampler tracking, top-plate move), the block runs and model bench, the flow's report parser, the sampler's save list and control-net loads and wiring table, and plot generators |
 | `tests/` | tests of the measurement code, their cases, and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `corners/` | crossed-corner configuration for runs outside CI |
+| `corners/` | crossed-corner and loaded-sampler configurations for runs outside CI |
 | `doc/` | datasheet, design review, design failures log, the runs outside CI, and plots |
 
 ## 9. Notes
