@@ -209,9 +209,13 @@ list. The co-simulation takes the flow's delays at each corner.
 ## 4. Run time
 
 Each ngspice run uses one thread. The table below gives the CPU time of
-every run of the CI run of 2026-12-20 (ngspice's analysis time, with up to
-eight runs sharing eight cores) and their sum, from which the time on a
-smaller machine can be read off. The flow and the digital benches were
+every run of the CI run of 2026-12-20 on commit 9871608 (ngspice's
+analysis time, with up to eight runs sharing eight cores) and their sum.
+The circuits, decks and settings that CI simulates are the same since
+then. The sampler's post-processing, which now also reads the top
+plates' move, took 3.1 s a run against 2.1 s before, outside ngspice's
+time. The sum is the figure from which the time on a smaller machine can
+be read off. The flow and the digital benches were
 timed with `/usr/bin/time` in runs of the same commands on the same day.
 
 | configuration | bench | runs | CPU-min per run | CPU-min |
