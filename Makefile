@@ -18,7 +18,7 @@ MODEL_SRC  := rtl/athwart_seq.sv rtl/athwart_sar.sv model/athwart_analog.sv \
               model/athwart_model.sv model/athwart_model_tb.sv
 MODEL      := $(BUILD)/model/athwart_model_tb
 
-.PHONY: stress-nodes all netlists layouts cosim model seq flow test check demo crossed wake-sweep loaded clean
+.PHONY: all netlists stress-nodes layouts cosim model seq flow test check demo crossed wake-sweep loaded clean
 
 all: netlists layouts cosim model
 

@@ -229,51 +229,6 @@ proc place_logic {key} {
     logic $key $type {*}[plain $w [fingers $w] $d $g $s $b]
 }
 
-# p or n for a device of one half, "" for one that serves both
-proc half_of {key} {
-    lassign [dict get $::parts $key] kind type w d g s b
-    set halves {}
-    foreach net [list $d $g $s $b] {
-        if {[twin $net] ne $net} {
-            lappend halves p
-        } elseif {[string match *_n $net] || $net in {inn mn}} {
-            lappend halves n
-        }
-    }
-    set halves [lsort -unique $halves]
-    return [expr {[llength $halves] == 1 ? $halves : ""}]
-}
-
-# Every device of a cell matching a pattern and not yet placed, in netlist
-# order: mirrored pairs by their p-half device, the rest as logic.
-set reserved {}
-proc place_rest {cell pattern {reverse 0}} {
-    global parts placed reserved
-    set keys [dict keys $parts $cell:$pattern]
-    if {$reverse} { set keys [lreverse $keys] }
-    foreach key $keys {
-        if {$key in $placed || $key in $reserved || [lindex [dict get $parts $key] 0] ne "mos"} {
-            continue
-        }
-        switch -- [half_of $key] {
-            p {
-                if {[catch {mirror_of $key}]} { place_logic $key } else { place_pair $key }
-            }
-            n {
-                set twin_found 0
-                foreach {other value} $parts {
-                    if {[lindex $value 0] eq "mos" && [half_of $other] eq "p" &&
-                        ![catch {mirror_of $other} mirror] && $mirror eq $key} {
-                        set twin_found 1
-                    }
-                }
-                if {!$twin_found} { place_logic $key }
-            }
-            default { place_logic $key }
-        }
-    }
-}
-
 proc place {cell kind names} {
     foreach name $names { place_$kind $cell:$name }
 }
