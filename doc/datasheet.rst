@@ -637,6 +637,9 @@ the pending list (``signoff/pending``) with its best figure.
    * - sampling network, extracted
      - -38.99 dBc THD and 5.98 LSB top-plate move (cold)
      - the drawn network meets DRC, LVS and its gain row, but its wiring reorders the bootstrap steps that delay chains set, and the hold wiring couples to the floating top plates; the schematic fails with 100 fF on every control net (-37.95 against -69.09 dBc at cold), and three redesigns ordered by interlock lost THD on the schematic, so sampling_thd and image_spur stand on the schematic
+   * - run cost of CI (project budget)
+     - 318.1 CPU-min, converter runs 13.5 to 16.3 CPU-min
+     - against 220 and 12; the same decks took 188.3 CPU-min in the CI run of 2026-12-20, and the machine was slower by about a third on one run (README, section 4)
    * - compact floorplan
      - one row, 377.8 um
      - not drawn; the redesigned cells drawn in one row ran 786 to 837 um

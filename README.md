@@ -31,10 +31,10 @@ Sections II and III).
 ## 1. Results
 
 The figures below come from the CI run of `signoff run signoff/athwart.toml`
-and `signoff run signoff/sampler.toml` on 2026-12-20 (section 4), except
-the sampler's rows from gain mismatch down, which come from `signoff sim`
-of the sampler bench at every corner and `signoff run
-signoff/sampler.toml` on the redrawn tracks, later the same day. The
+and `signoff run signoff/sampler.toml` on 2026-12-21 (commit 4f0a0a7,
+section 4). Every row of the table that the CI run of 2026-12-20 also
+gave reads the same there, compared one by one. The extracted THD and top-plate move and the
+loaded run come from `signoff sim` runs outside CI, named in section 2. The
 last column says whether a figure comes from transistors on the schematic,
 from the extracted layout, from the real-number model or from the routed
 sequencer. Only the sampling network is drawn, and the converter's benches
@@ -209,38 +209,39 @@ list. The co-simulation takes the flow's delays at each corner.
 ## 4. Run time
 
 Each ngspice run uses one thread. The table below gives the CPU time of
-every run of the CI run of 2026-12-20 on commit 9871608 (ngspice's
-analysis time, with up to eight runs sharing eight cores) and their sum.
-The circuits, decks and settings that CI simulates are the same since
-then. The sampler's post-processing, which now also reads the top
-plates' move, took 3.1 s a run against 2.1 s before, outside ngspice's
-time. The sum is the figure from which the time on a smaller machine can
-be read off. The flow and the digital benches were
-timed with `/usr/bin/time` in runs of the same commands on the same day.
+every run of the CI run of 2026-12-21 on commit 4f0a0a7 (ngspice's
+analysis time, with up to eight runs sharing eight cores), the same runs
+in the CI run of 2026-12-20 on commit 9871608, and their sums. The flow
+and the digital benches are timed by the wall clock of their run folders.
+The circuits, decks and settings that CI simulates are the same in both
+runs.
 
-| configuration | bench | runs | CPU-min per run | CPU-min |
-|---|---|---|---|---|
-| athwart | adc_sine | 9 | 7.5 to 9.6 (9.2 at typ) | 77.5 |
-| athwart | sampler | 12 | 4.9 to 5.8 | 65.1 |
-| athwart | model (block runs 1.8, transistor run 10.6, model 0.2) | 1 | 12.6 | 12.6 |
-| athwart | comparator_offset | 8 | 0.9 to 1.2 | 8.4 |
-| athwart | adc_wake (two transients) | 4 | 1.8 to 2.2 | 7.9 |
-| athwart | comparator | 4 | 0.8 to 1.2 | 4.1 |
-| athwart | seq_flow (OpenROAD flow and timing) | 1 | 2.1 | 2.1 |
-| athwart | model_blocks | 1 | 2.1 | 2.1 |
-| athwart | cdac_settle | 4 | 0.3 to 0.4 | 1.4 |
-| athwart | adc_pd | 1 | 0.4 | 0.4 |
-| athwart | seq_bench (Verilator build and run), seq_reset | 2 | 0.3 and 0.0 | 0.3 |
-| athwart | planted faults (adc_pd at fast, model_blocks, seq_bench) | 3 | 0.7, 1.9, 0.3 | 2.9 |
-| sampler | sampler_gain (extracted network) | 4 | 0.8 to 0.9 | 3.5 |
-| total | | 54 | | 188.3 |
+| configuration | bench | runs | CPU-min per run, 4f0a0a7 | CPU-min, 4f0a0a7 | CPU-min, 9871608 |
+|---|---|---|---|---|---|
+| athwart | adc_sine | 9 | 13.5 to 16.3 (16.3 at typ) | 135.2 | 77.5 |
+| athwart | sampler | 12 | 8.7 to 9.8 | 112.2 | 65.1 |
+| athwart | model (block runs 3.4, transistor run 13.1) | 1 | 16.5 | 16.5 | 12.6 |
+| athwart | comparator_offset | 8 | 1.6 to 1.8 | 13.5 | 8.4 |
+| athwart | adc_wake (two transients) | 4 | 2.5 to 3.4 | 11.9 | 7.9 |
+| athwart | comparator | 4 | 1.6 to 1.8 | 6.8 | 4.1 |
+| athwart | seq_flow (OpenROAD flow and timing) | 1 | 4.9 | 4.9 | 2.1 |
+| athwart | model_blocks | 1 | 3.0 | 3.0 | 2.1 |
+| athwart | cdac_settle | 4 | 0.5 to 0.6 | 2.2 | 1.4 |
+| athwart | adc_pd | 1 | 0.7 | 0.7 | 0.4 |
+| athwart | seq_bench (Verilator build and run), seq_reset | 2 | 0.7 and 0.1 | 0.8 | 0.3 |
+| athwart | planted faults (adc_pd at fast, model_blocks, seq_bench) | 3 | 0.8, 2.3, 0.7 | 3.8 | 2.9 |
+| sampler | sampler_gain (extracted network) | 4 | 1.5 to 1.7 | 6.6 | 3.5 |
+| total | | 54 | | 318.1 | 188.3 |
 
-The CPU total is 188.3 CPU-minutes, under the budget of 200, and each
-whole-converter run took at most 9.6 CPU-minutes (10.6 for the model
-bench's own) against its 12. The sampler configuration's DRC, LVS,
-extraction and the LVS of its planted fault took about half a minute of
-wall time besides its simulations. The whole CI run took 36 minutes on 8
-cores. A 2-core machine would need about 95 minutes for the benches.
+The same decks took 1.7 times the CPU time of the earlier run, so the
+sum of 318.1 CPU-minutes misses the bound of 220, and every
+whole-converter run misses its 12 CPU-minutes. The typical adc_sine run
+alone on the idle machine, after CI, took 12.2 CPU-minutes (730.9 s of
+analysis, build/speed_typ), against 16.3 among eight runs and 9.2 in the
+earlier CI run. The machine is therefore slower by about a third on one
+run, and a further third when eight runs share it. The whole CI run took
+about 50 minutes on 8 cores, and a 2-core machine would need about 160
+minutes for the benches. run_cost stands on the pending list again.
 
 ## 5. Quick start
 
