@@ -234,7 +234,7 @@ runs.
 | total | | 54 | | 318.1 | 188.3 |
 
 The same decks took 1.7 times the CPU time of the earlier run, so the
-sum of 318.1 CPU-minutes misses the bound of 220, and every
+CPU total of 318.1 CPU-minutes misses the bound of 220, and every
 whole-converter run misses its 12 CPU-minutes. The typical adc_sine run
 alone on the idle machine, after CI, took 12.2 CPU-minutes (730.9 s of
 analysis, build/speed_typ), against 16.3 among eight runs and 9.2 in the
