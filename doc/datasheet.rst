@@ -216,7 +216,10 @@ The figures of the following table come from the CI run of 2026-12-20
 (``signoff run signoff/athwart.toml``, build/signoff/athwart), on
 transistors with the sequencer co-simulated. Min and max are taken over
 the corners and seeds named in the last column. The sampling network is
-simulated from its schematic (section 9).
+simulated from its schematic (section 9). With the drawn sampling network
+in place, the converter fails sndr_typ at typ and sndr_corners at cold and
+fast, and the 1.8 Vpp tone clips at fast. The figures given are those of
+the schematic sampling network.
 
 .. list-table::
    :header-rows: 1
@@ -233,13 +236,13 @@ simulated from its schematic (section 9).
      - 48.6
      - 50.0
      - dB
-     - typ alone and two seeds at every corner; min at fast, seed 1; at least 44 dB at typ and 40 dB at every corner
+     - typ alone and two seeds at every corner; min at fast, seed 1; at least 44 dB at typ and 40 dB at every corner; schematic sampling network, fails at typ, cold and fast with the drawn network in place
    * - full scale, from the tone's fitted amplitude
      - 
      - 1.96
      - 
      - Vpp
-     - typ, 117.4 LSB for 0.9 V peak
+     - typ, 117.4 LSB for 0.9 V peak; schematic sampling network; the drawn network gives a smaller full scale
    * - fourth word after power-down release, against no power-down
      - 0
      - 0
@@ -257,7 +260,7 @@ simulated from its schematic (section 9).
      - 0.394
      - 
      - mW
-     - typ; at most 2 mW
+     - typ; at most 2 mW; schematic sampling network; the drawn network gives a higher analog power
    * - power-down current of the analog blocks, clocks running
      - 
      - 
@@ -292,7 +295,7 @@ schematic unless the source says otherwise.
      - 
      - -69.2
      - dBc
-     - slow, 8 seeds; at most -50 dBc, stretch -58 dBc
+     - slow, 8 seeds; at most -50 dBc, stretch -58 dBc; schematic; on the drawn network the image spur meets -50 dBc and fails the -58 dBc stretch
    * - channel gain mismatch, drawn network, equal ideal loads
      - 0.024
      - 0.038
@@ -425,7 +428,10 @@ hold and of the share. The comparator compares it with the binary CDAC's
 weighted code against its threshold and noise, and its output settles
 after a regeneration delay. A difference of the channels' ladder delays
 is the only skew, and the model prints the interleaving SNDR that eq. (1)
-gives for it. The wake latency is the sequencer's.
+gives for it. The wake latency is the sequencer's. The model's parameters
+and its agreement with the transistors are those of the schematic
+sampling network. The model has no term for the drawn network's coupling
+from the hold nodes to the top plates.
 
 Every parameter is taken at the corner of the run from block simulations
 that the model bench makes (``scripts/model_bench.py`` with the decks in
@@ -544,7 +550,8 @@ vdda and the two references together (adc_sine in the CI run), against a
 limit of 2 mW. The logic supply is not included. In power-down, with clk
 and clks running, the analog blocks draw 2.15 uA at the fast corner
 (1.32 V, 105 C), against a limit of 5 uA, because no analog block has a
-static path.
+static path. These figures are those of the schematic sampling network;
+the drawn network gives a higher analog power.
 
 8. Sequencer
 ============
@@ -636,7 +643,7 @@ the pending list (``signoff/pending``) with its best figure.
      - out of reach after six recorded attempts: the comparator decides 0.88 ns after the rising edge at cold, which leaves too little of the half tick for the capture, while the 0.63 ns DAC bound caps the DAC registers' clock latency; the fallback that removes the path is not built
    * - sampling network, extracted
      - -38.99 dBc THD and 5.98 LSB top-plate move (cold)
-     - the drawn network meets DRC, LVS and its gain row, but its wiring reorders the bootstrap steps that delay chains set, and the hold wiring couples to the floating top plates; the schematic fails with 100 fF on every control net (-37.95 against -69.09 dBc at cold), and three redesigns ordered by interlock lost THD on the schematic, so sampling_thd and image_spur stand on the schematic
+     - the drawn network meets DRC, LVS and its gain row, but its wiring reorders the bootstrap steps that delay chains set, and the hold wiring couples to the floating top plates; the schematic fails with 100 fF on every control net (-37.95 against -69.09 dBc at cold), and three redesigns ordered by interlock lost THD on the schematic, so sampling_thd and image_spur stand on the schematic; with the drawn network in place the converter fails sndr_typ and sndr_corners
    * - run cost of CI (project budget)
      - 318.1 CPU-min, converter runs 13.5 to 16.3 CPU-min
      - against 220 and 12; the same decks took 188.3 CPU-min in the CI run of 2026-12-20, and the machine was slower by about a third on one run (README, section 4)

@@ -417,6 +417,13 @@ that CI holds are named.
        gate is sensed low lost 6 to 16 dB on the schematic (failure note
        28).
      - as case 3.
+   * - 5
+     - With the drawn network in place the converter fails sndr_typ and
+       sndr_corners, which the documents gave as met.
+     - blocking
+     - Documents say so at each row; circuit fix pending
+       (sampler_extracted).
+     - Converter run on the extraction, outside the project's benches.
    * - 15
      - The extraction costs about 1.26 times the schematic's time in the
        sampler bench, so the converter on the extraction would take the

@@ -1147,3 +1147,39 @@ Run
    ``signoff sim signoff/athwart.toml sampler --corner cold --samples 0``
    on the schematic (build/base_cold) and with the layout key set
    (build/old_ext_cold), 2026-12-20.
+
+33. Converter rows given as met on the schematic sampling network
+=================================================================
+
+Symptom
+   The README and the datasheet gave sndr_typ and sndr_corners as met,
+   and gave the full scale, the analog power and the image spur, from
+   runs that simulate the schematic sampling network. With the drawn
+   network extracted and in place, the converter fails sndr_typ at typ
+   and sndr_corners at cold and fast, the 1.8 Vpp tone clips at fast,
+   the full scale shrinks, the analog power rises, and the image spur
+   meets -50 dBc but fails the -58 dBc stretch.
+
+Cause
+   Each hold node couples to its own floating top plate through its
+   drawn wiring (design review, section 7, finding 24), so the channel's
+   next acquisition moves the top plates while bits 1 and 0 are decided.
+   The hold nodes' wiring to vss adds to the hold capacitor in the 1:1
+   share, which raises the gain to the top plates and so shrinks the
+   full scale. Every converter bench of the project simulates the
+   schematic sampling network, so no run of the project showed the
+   converter's rows with the drawn network.
+
+Fix
+   The documents now say, at each of these rows and in the model's
+   section, that its figures are the schematic's and that the drawn
+   network fails or changes them. The circuit fix is that of
+   sampler_extracted on the pending list, not built.
+
+Run
+   The whole converter on transistors at typ, slow, cold and fast, with
+   the sampling network extracted from layout/sampler.tcl with
+   capacitance only (as signoff/sampler.toml extracts it), the CDACs and
+   comparators on their schematics and the sequencer co-simulated with
+   its routed delays, 2026-12-21. No bench of the project makes this
+   run, and its figures are not recorded here.

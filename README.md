@@ -44,15 +44,15 @@ with its conditions.
 
 | row | limit | result | corners | source |
 |---|---|---|---|---|
-| SNDR, 64-sample sine, offsets subtracted (sndr_typ) | at least 44 dB | 48.6 dB | typ | transistors, schematic |
-| SNDR at every corner, two seeds (sndr_corners) | at least 40 dB | 46.3 dB worst (fast, seed 1), 46.3 to 50.0 dB | typ, slow, cold, fast | transistors, schematic |
+| SNDR, 64-sample sine, offsets subtracted (sndr_typ) | at least 44 dB | 48.6 dB on the schematic sampling network; fails with the drawn network in place | typ | transistors, schematic |
+| SNDR at every corner, two seeds (sndr_corners) | at least 40 dB | 46.3 dB worst (fast, seed 1), 46.3 to 50.0 dB on the schematic sampling network; with the drawn network in place it fails at cold and fast, and the 1.8 Vpp tone clips at fast | typ, slow, cold, fast | transistors, schematic |
 | channel offset before trim, A and B | reported | 0.03 and 0.03 LSB, up to 4.9 LSB on a seed (fast) | all four | transistors, schematic |
 | analog power, vdda, vrefp and vrefn (analog_power) | at most 2 mW | 0.394 mW | typ | transistors, schematic |
 | fourth sample after power-down release (wake_error) | at most 1 LSB | 0 LSB | all four | transistors, schematic |
 | first valid word after release, worst release phase (wake_first_valid, own row) | 4th instant | 4th | all four | transistors, schematic |
 | power-down current of the analog blocks (pd_current) | at most 5 uA | 2.15 uA | fast | transistors, schematic |
 | sampling THD at the top plates (sampling_thd) | at most -52 dBc | -67.4 dBc worst (fast), -70.1 at typ | all four | schematic |
-| image spur, slave_a 50 ps late, 8 seeds (image_spur) | at most -50 dBc (stretch -58) | -69.2 dBc worst of 8 seeds | slow | schematic |
+| image spur, slave_a 50 ps late, 8 seeds (image_spur) | at most -50 dBc (stretch -58) | -69.2 dBc worst of 8 seeds on the schematic; on the drawn network the image spur meets -50 dBc and fails the -58 dBc stretch | slow | schematic |
 | model against transistors, same tone (model_agreement) | within 1.5 dB | 1.27 dB (49.86 against 48.59 dB), words within 1 LSB | typ | model and transistors |
 | model SNDR, 4096 points at 39.82 MHz (model_sndr4096, stretch) | at least 47 dB | 48.7 dB | typ | model |
 | model SNDR against the plan's 46 dB target (model_sndr_floor, own row) | at least 46 dB | 48.7 dB | typ | model |
