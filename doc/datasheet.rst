@@ -215,11 +215,10 @@ samples of a corner.
 The figures of the following table come from the CI run of 2026-12-20
 (``signoff run signoff/athwart.toml``, build/signoff/athwart), on
 transistors with the sequencer co-simulated. Min and max are taken over
-the corners and seeds named in the last column. The sampling network is
-simulated from its schematic (section 9). With the drawn sampling network
-in place, the converter fails sndr_typ at typ and sndr_corners at cold and
-fast, and the 1.8 Vpp tone clips at fast. The figures given are those of
-the schematic sampling network.
+the corners and seeds named in the last column. With the drawn sampling
+network in place, the converter fails sndr_typ at typ and sndr_corners at
+cold and fast, and the 1.8 Vpp tone clips at fast. The figures given are
+those of the schematic sampling network (section 9).
 
 .. list-table::
    :header-rows: 1
